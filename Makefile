@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# Makefile -- build, tests and sign-off of Rhitap
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/rhitap.toml
+
+.PHONY: all test typical signoff convergence tables clean
+
+all: sequencer
+
+include rtl/build.mk
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test: all sequencer-test
+	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------------
+# Whole circuit at typical, and sign-off
+# ----------------------------------------------------------------------------
+typical: all
+	$(SIGNOFF) sim $(CONFIG) alias gain im3 taps power buffer --corner tt
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Tolerance study of the alias and taps benches at tt (about 35 minutes)
+# ----------------------------------------------------------------------------
+# Copies of the two decks at reltol 1e-3, 1e-4 and 1e-5 under build/convergence.
+convergence: all
+	rm -rf build/convergence && mkdir -p build/convergence
+	for bench in alias taps; do for exponent in 3 4 5; do \
+	    sed -e 's#^\.include fixture\.sp#.include ../../benches/fixture.sp#' \
+	        -e 's#^\.include \.\./rtl/#.include ../../rtl/#' \
+	        -e '/^\.option reltol/d' -e "s#^\.option klu#.option klu reltol=1e-$$exponent#" \
+	        benches/$$bench.sp > build/convergence/$${bench}_$$exponent.sp; \
+	done; done
+	$(SIGNOFF) sim benches/convergence.toml alias_3 alias_4 alias_5 taps_3 taps_4 taps_5 --corner tt
+
+# ----------------------------------------------------------------------------
+# gm/ID tables (committed, about 5 minutes)
+# ----------------------------------------------------------------------------
+tables:
+	$(PYTHON) sizing/gmid.py
+
+clean:
+	rm -rf build/rtl build/synth build/signoff

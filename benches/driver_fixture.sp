@@ -1,0 +1,271 @@
+* ----------------------------------------------------------------------------
+* driver_fixture.sp -- driver block, its loads and its measurements
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+.param fclk    = 36e6
+.param tclk    = {1/fclk}
+.param tedge   = 100p
+.param tfirst  = 2n
+.param release = {tfirst + 0.5*tclk}
+
+* Window 0 opens at the third clock edge after release
+.param edge1   = {tfirst + 4*tclk}
+.param edge2   = {tfirst + 5*tclk}
+.param v10     = {0.1*vdd}
+.param v50     = {0.5*vdd}
+.param v90     = {0.9*vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies and controls
+* ----------------------------------------------------------------------------
+vdd     vdd      0       {vdd}
+vlogic  vlogic   0       {vdd}
+vchan   vchan    0       0.9
+vclk    clk_s    0       pulse(0 {vdd} {tfirst} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+rclk    clk_s    clk     100
+vrst    rst_s    0       pwl(0 0 {release} 0 {release + tedge} {vdd})
+rrst    rst_s    rst_n   1k
+rten    0        test_en 1k
+rsel1   0        test_sel1 1k
+rsel0   0        test_sel0 1k
+
+* ----------------------------------------------------------------------------
+* Sequencer and driver
+* ----------------------------------------------------------------------------
+xsequencer vlogic 0 clks rst_n test_en test_sel1 test_sel0
++ s1_0 s1_1 s1_2 s1_3 s1_4 s1_5
++ s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
++ s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
++ d1 d2 d3
++ r0 r1 r2 r3 r4 r5
++ cl0 cl1 cl2 cl3 cl4 cl5
++ sample rhitap_sequencer
+
+xdut vdd 0 clk clks
++ s1_0 s1_1 s1_2 s1_3 s1_4 s1_5
++ s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
++ s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
++ d1 d2 d3
++ r0 r1 r2 r3 r4 r5
++ cl0 cl1 cl2 cl3 cl4 cl5
++ en_s1_0 enb_s1_0 en_s1_1 enb_s1_1 en_s1_2 enb_s1_2
++ en_s1_3 enb_s1_3 en_s1_4 enb_s1_4 en_s1_5 enb_s1_5
++ en_s2_0 enb_s2_0 en_s2_1 enb_s2_1 en_s2_2 enb_s2_2
++ en_s2_3 enb_s2_3 en_s2_4 enb_s2_4 en_s2_5 enb_s2_5
++ en_s3_0 enb_s3_0 en_s3_1 enb_s3_1 en_s3_2 enb_s3_2
++ en_s3_3 enb_s3_3 en_s3_4 enb_s3_4 en_s3_5 enb_s3_5
++ en_d1 enb_d1 en_d2 enb_d2 en_d3 enb_d3
++ en_r0 enb_r0 en_r1 enb_r1 en_r2 enb_r2
++ en_r3 enb_r3 en_r4 enb_r4 en_r5 enb_r5
++ en_cl0 enb_cl0 en_cl1 enb_cl1 en_cl2 enb_cl2
++ en_cl3 enb_cl3 en_cl4 enb_cl4 en_cl5 enb_cl5
++ rhitap_driver
+
+* estimated wire loads, sequencer to driver
+cwire_s1_0  s1_0  0 10f
+cwire_s1_1  s1_1  0 10f
+cwire_s1_2  s1_2  0 10f
+cwire_s1_3  s1_3  0 10f
+cwire_s1_4  s1_4  0 10f
+cwire_s1_5  s1_5  0 10f
+cwire_s2_0  s2_0  0 10f
+cwire_s2_1  s2_1  0 10f
+cwire_s2_2  s2_2  0 10f
+cwire_s2_3  s2_3  0 10f
+cwire_s2_4  s2_4  0 10f
+cwire_s2_5  s2_5  0 10f
+cwire_s3_0  s3_0  0 10f
+cwire_s3_1  s3_1  0 10f
+cwire_s3_2  s3_2  0 10f
+cwire_s3_3  s3_3  0 10f
+cwire_s3_4  s3_4  0 10f
+cwire_s3_5  s3_5  0 10f
+cwire_d1    d1    0 10f
+cwire_d2    d2    0 10f
+cwire_d3    d3    0 10f
+cwire_r0    r0    0 10f
+cwire_r1    r1    0 10f
+cwire_r2    r2    0 10f
+cwire_r3    r3    0 10f
+cwire_r4    r4    0 10f
+cwire_r5    r5    0 10f
+cwire_cl0   cl0   0 10f
+cwire_cl1   cl1   0 10f
+cwire_cl2   cl2   0 10f
+cwire_cl3   cl3   0 10f
+cwire_cl4   cl4   0 10f
+cwire_cl5   cl5   0 10f
+cstrobe     sample 0 10f
+
+* ----------------------------------------------------------------------------
+* Switch gate loads
+* ----------------------------------------------------------------------------
+* Two transmission-gate devices of the array's largest size on each output,
+* channels at VREF, plus the estimated wire load of 20 fF.
+.subckt tg_gates EN ENB VDD VSS VCHAN
+xn1 VCHAN EN  VCHAN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 VCHAN EN  VCHAN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1 VCHAN ENB VCHAN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 VCHAN ENB VCHAN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwire_en  EN  VSS 20f
+cwire_enb ENB VSS 20f
+.ends tg_gates
+
+xload_s1_0  en_s1_0  enb_s1_0  vdd 0 vchan tg_gates
+xload_s1_1  en_s1_1  enb_s1_1  vdd 0 vchan tg_gates
+xload_s1_2  en_s1_2  enb_s1_2  vdd 0 vchan tg_gates
+xload_s1_3  en_s1_3  enb_s1_3  vdd 0 vchan tg_gates
+xload_s1_4  en_s1_4  enb_s1_4  vdd 0 vchan tg_gates
+xload_s1_5  en_s1_5  enb_s1_5  vdd 0 vchan tg_gates
+xload_s2_0  en_s2_0  enb_s2_0  vdd 0 vchan tg_gates
+xload_s2_1  en_s2_1  enb_s2_1  vdd 0 vchan tg_gates
+xload_s2_2  en_s2_2  enb_s2_2  vdd 0 vchan tg_gates
+xload_s2_3  en_s2_3  enb_s2_3  vdd 0 vchan tg_gates
+xload_s2_4  en_s2_4  enb_s2_4  vdd 0 vchan tg_gates
+xload_s2_5  en_s2_5  enb_s2_5  vdd 0 vchan tg_gates
+xload_s3_0  en_s3_0  enb_s3_0  vdd 0 vchan tg_gates
+xload_s3_1  en_s3_1  enb_s3_1  vdd 0 vchan tg_gates
+xload_s3_2  en_s3_2  enb_s3_2  vdd 0 vchan tg_gates
+xload_s3_3  en_s3_3  enb_s3_3  vdd 0 vchan tg_gates
+xload_s3_4  en_s3_4  enb_s3_4  vdd 0 vchan tg_gates
+xload_s3_5  en_s3_5  enb_s3_5  vdd 0 vchan tg_gates
+xload_d1    en_d1    enb_d1    vdd 0 vchan tg_gates
+xload_d2    en_d2    enb_d2    vdd 0 vchan tg_gates
+xload_d3    en_d3    enb_d3    vdd 0 vchan tg_gates
+xload_r0    en_r0    enb_r0    vdd 0 vchan tg_gates
+xload_r1    en_r1    enb_r1    vdd 0 vchan tg_gates
+xload_r2    en_r2    enb_r2    vdd 0 vchan tg_gates
+xload_r3    en_r3    enb_r3    vdd 0 vchan tg_gates
+xload_r4    en_r4    enb_r4    vdd 0 vchan tg_gates
+xload_r5    en_r5    enb_r5    vdd 0 vchan tg_gates
+xload_cl0   en_cl0   enb_cl0   vdd 0 vchan tg_gates
+xload_cl1   en_cl1   enb_cl1   vdd 0 vchan tg_gates
+xload_cl2   en_cl2   enb_cl2   vdd 0 vchan tg_gates
+xload_cl3   en_cl3   enb_cl3   vdd 0 vchan tg_gates
+xload_cl4   en_cl4   enb_cl4   vdd 0 vchan tg_gates
+xload_cl5   en_cl5   enb_cl5   vdd 0 vchan tg_gates
+
+* estimated wire load, CLKS route to the sequencer
+cwire_clks clks 0 20f
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.tran 20p {edge1 + 3*tclk}
+
+* ----------------------------------------------------------------------------
+* Edge 1: G1 moves from pair 0 to 5, G2 from pair 5 to 0
+* ----------------------------------------------------------------------------
+.meas tran clk1        when v(clk)=v50         rise=1 td={edge1 - 1n}
+.meas tran clks1       when v(clks)=v50        rise=1 td={edge1 - 1n}
+.meas tran gap_on1     when v(xdut.gapb)=v50   fall=1 td={edge1 - 1n}
+.meas tran gap_off1    when v(xdut.gapb)=v50   rise=1 td={edge1 - 1n}
+
+* sequencer outputs leaving and reaching their rails
+.meas tran leave1_a    when v(s1_0)=v90        fall=1 td={edge1 - 1n}
+.meas tran leave1_b    when v(s1_5)=v10        rise=1 td={edge1 - 1n}
+.meas tran leave1_c    when v(s2_5)=v90        fall=1 td={edge1 - 1n}
+.meas tran leave1_d    when v(s2_0)=v10        rise=1 td={edge1 - 1n}
+.meas tran settle1_a   when v(s1_0)=v10        fall=1 td={edge1 - 1n}
+.meas tran settle1_b   when v(s1_5)=v90        rise=1 td={edge1 - 1n}
+.meas tran settle1_c   when v(s2_5)=v10        fall=1 td={edge1 - 1n}
+.meas tran settle1_d   when v(s2_0)=v90        rise=1 td={edge1 - 1n}
+
+* gate outputs
+.meas tran s10_off_n   when v(en_s1_0)=v50     fall=1 td={edge1 - 1n}
+.meas tran s10_off_p   when v(enb_s1_0)=v50    rise=1 td={edge1 - 1n}
+.meas tran d1_on_n     when v(en_d1)=v50       rise=1 td={edge1 - 1n}
+.meas tran d1_on_p     when v(enb_d1)=v50      fall=1 td={edge1 - 1n}
+.meas tran d1_off_n    when v(en_d1)=v50       fall=1 td={edge1 - 1n}
+.meas tran d1_off_p    when v(enb_d1)=v50      rise=1 td={edge1 - 1n}
+.meas tran s15_on_n    when v(en_s1_5)=v50     rise=1 td={edge1 - 1n}
+.meas tran s15_on_p    when v(enb_s1_5)=v50    fall=1 td={edge1 - 1n}
+.meas tran s25_off_n   when v(en_s2_5)=v50     fall=1 td={edge1 - 1n}
+.meas tran s25_off_p   when v(enb_s2_5)=v50    rise=1 td={edge1 - 1n}
+.meas tran d2_on_n     when v(en_d2)=v50       rise=1 td={edge1 - 1n}
+.meas tran d2_on_p     when v(enb_d2)=v50      fall=1 td={edge1 - 1n}
+.meas tran d2_off_n    when v(en_d2)=v50       fall=1 td={edge1 - 1n}
+.meas tran d2_off_p    when v(enb_d2)=v50      rise=1 td={edge1 - 1n}
+.meas tran s20_on_n    when v(en_s2_0)=v50     rise=1 td={edge1 - 1n}
+.meas tran s20_on_p    when v(enb_s2_0)=v50    fall=1 td={edge1 - 1n}
+
+* ----------------------------------------------------------------------------
+* Edge 2: G1 and G2 to their dumps, G3 to pair 0, read moves from pair 4 to 5
+* ----------------------------------------------------------------------------
+.meas tran clk2        when v(clk)=v50         rise=1 td={edge2 - 1n}
+.meas tran gap_on2     when v(xdut.gapb)=v50   fall=1 td={edge2 - 1n}
+.meas tran gap_off2    when v(xdut.gapb)=v50   rise=1 td={edge2 - 1n}
+
+.meas tran leave2_a    when v(s1_5)=v90        fall=1 td={edge2 - 1n}
+.meas tran leave2_b    when v(s2_0)=v90        fall=1 td={edge2 - 1n}
+.meas tran leave2_c    when v(s3_0)=v10        rise=1 td={edge2 - 1n}
+.meas tran leave2_d    when v(d1)=v10          rise=1 td={edge2 - 1n}
+.meas tran leave2_e    when v(d3)=v90          fall=1 td={edge2 - 1n}
+.meas tran leave2_f    when v(r4)=v90          fall=1 td={edge2 - 1n}
+.meas tran leave2_g    when v(r5)=v10          rise=1 td={edge2 - 1n}
+.meas tran leave2_h    when v(cl4)=v10         rise=1 td={edge2 - 1n}
+.meas tran settle2_a   when v(s1_5)=v10        fall=1 td={edge2 - 1n}
+.meas tran settle2_b   when v(s2_0)=v10        fall=1 td={edge2 - 1n}
+.meas tran settle2_c   when v(s3_0)=v90        rise=1 td={edge2 - 1n}
+.meas tran settle2_d   when v(d1)=v90          rise=1 td={edge2 - 1n}
+.meas tran settle2_e   when v(d3)=v10          fall=1 td={edge2 - 1n}
+.meas tran settle2_f   when v(r4)=v10          fall=1 td={edge2 - 1n}
+.meas tran settle2_g   when v(r5)=v90          rise=1 td={edge2 - 1n}
+.meas tran settle2_h   when v(cl4)=v90         rise=1 td={edge2 - 1n}
+
+.meas tran s15_off_n   when v(en_s1_5)=v50     fall=1 td={edge2 - 1n}
+.meas tran s15_off_p   when v(enb_s1_5)=v50    rise=1 td={edge2 - 1n}
+.meas tran d1_back_n   when v(en_d1)=v50       rise=1 td={edge2 - 1n}
+.meas tran d1_back_p   when v(enb_d1)=v50      fall=1 td={edge2 - 1n}
+.meas tran d3_off_n    when v(en_d3)=v50       fall=1 td={edge2 - 1n}
+.meas tran d3_off_p    when v(enb_d3)=v50      rise=1 td={edge2 - 1n}
+.meas tran s30_on_n    when v(en_s3_0)=v50     rise=1 td={edge2 - 1n}
+.meas tran s30_on_p    when v(enb_s3_0)=v50    fall=1 td={edge2 - 1n}
+
+.meas tran r4_in       when v(r4)=v50          fall=1 td={edge2 - 1n}
+.meas tran r5_in       when v(r5)=v50          rise=1 td={edge2 - 1n}
+.meas tran r4_off_n    when v(en_r4)=v50       fall=1 td={edge2 - 1n}
+.meas tran r4_off_p    when v(enb_r4)=v50      rise=1 td={edge2 - 1n}
+.meas tran r5_on_n     when v(en_r5)=v50       rise=1 td={edge2 - 1n}
+.meas tran r5_on_p     when v(enb_r5)=v50      fall=1 td={edge2 - 1n}
+.meas tran cl4_on_n    when v(en_cl4)=v50      rise=1 td={edge2 - 1n}
+.meas tran cl4_on_p    when v(enb_cl4)=v50     fall=1 td={edge2 - 1n}
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* A switch counts as open once both of its gates have crossed mid-supply, and
+* as closing as soon as either gate has. The gap is the time for which both
+* gates of a dump switch are closed. The lead runs from GAPB falling to the
+* first sequencer output leaving its rail by 10%, the trail from the last
+* output coming within 10% of its rail to GAPB rising.
+.meas tran gap_ns param='1e9*min(min(d1_off_n, d1_off_p) - max(d1_on_n, d1_on_p),
++                                   min(d2_off_n, d2_off_p) - max(d2_on_n, d2_on_p))'
+.meas tran gap_pulse_ns param='1e9*min(gap_off1 - gap_on1, gap_off2 - gap_on2)'
+.meas tran gap_lead_ns param='1e9*min(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)) - gap_on1,
++   min(min(min(leave2_a, leave2_b), min(leave2_c, leave2_d)),
++       min(min(leave2_e, leave2_f), min(leave2_g, leave2_h))) - gap_on2)'
+.meas tran gap_trail_ns param='1e9*min(gap_off1 - max(max(settle1_a, settle1_b), max(settle1_c, settle1_d)),
++   gap_off2 - max(max(max(settle2_a, settle2_b), max(settle2_c, settle2_d)),
++                  max(max(settle2_e, settle2_f), max(settle2_g, settle2_h))))'
+
+.meas tran bbm_steer_dump_ns param='1e9*min(min(min(min(d1_on_n, d1_on_p) - max(s10_off_n, s10_off_p),
++                                                    min(s15_on_n, s15_on_p) - max(d1_off_n, d1_off_p)),
++                                                min(min(d2_on_n, d2_on_p) - max(s25_off_n, s25_off_p),
++                                                    min(s20_on_n, s20_on_p) - max(d2_off_n, d2_off_p))),
++                                            min(min(d1_back_n, d1_back_p) - max(s15_off_n, s15_off_p),
++                                                min(s30_on_n, s30_on_p) - max(d3_off_n, d3_off_p)))'
+.meas tran bbm_read_read_ns  param='1e9*(min(r5_on_n, r5_on_p) - max(r4_off_n, r4_off_p))'
+.meas tran bbm_read_clear_ns param='1e9*(min(cl4_on_n, cl4_on_p) - max(r4_off_n, r4_off_p))'
+
+.meas tran delay_off_ns   param='1e9*(max(r4_off_n, r4_off_p) - r4_in)'
+.meas tran delay_on_ns    param='1e9*(min(r5_on_n, r5_on_p) - r5_in)'
+.meas tran clk_to_clks_ns param='1e9*(clks1 - clk1)'
+.meas tran clk_to_gap_ns  param='1e9*(gap_on1 - clk1)'
+
+* three windows hold every kind of switch change of the frame
+.meas tran driver_current avg i(vdd) from={edge1 - 1n} to={edge1 + 3*tclk - 1n}
+.meas tran driver_uw      param='-1e6*vdd*driver_current'

@@ -1,0 +1,32 @@
+* gain.sp -- conversion gain at 0.5 MHz
+.include fixture.sp
+.include ../rtl/rhitap_sequencer_cosim.spice
+
+* ----------------------------------------------------------------------------
+* Normal mode
+* ----------------------------------------------------------------------------
+vten    ten_s   0       0
+vsel1   sel1_s  0       0
+vsel0   sel0_s  0       0
+
+* ----------------------------------------------------------------------------
+* Input, 25 mV peak differential through 1 kOhm a side
+* ----------------------------------------------------------------------------
+.param fin = 0.5e6 amplitude = 25m
+vinp    inp_s   0       sin(0.9 {amplitude/2} {fin})
+vinn    inn_s   0       sin(0.9 {-amplitude/2} {fin})
+rinp    inp_s   inp     1k
+rinn    inn_s   inn     1k
+
+.option klu
+
+.control
+* XSPICE devices cut trtol to 1 unless told, so the analog default of 7 is set.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
+tran 1n 2.32u
+wrdata passband.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
+.endc
+.end

@@ -1,0 +1,52 @@
+* taps.sp -- test-mode tap ratios with the input reversed
+.include fixture.sp
+.include ../rtl/rhitap_sequencer_cosim.spice
+
+* ----------------------------------------------------------------------------
+* Test mode, one group for two frames each
+* ----------------------------------------------------------------------------
+* TEST_SEL moves four windows ahead of the frame that takes it, so it is
+* through both synchronising flops at window 0.
+vten    ten_s   0       {vdd}
+.param frames  = {36*tclk}
+.param select2 = {window0 + frames - 4*tclk}
+.param select3 = {window0 + 2*frames - 4*tclk}
+vsel1   sel1_s  0       pwl(0 0      {select2} 0      {select2 + tedge} {vdd})
+vsel0   sel0_s  0       pwl(0 {vdd}  {select2} {vdd}  {select2 + tedge} 0
++                           {select3} 0 {select3 + tedge} {vdd})
+
+* ----------------------------------------------------------------------------
+* DC input, 50 mV differential through 1 kOhm a side
+* ----------------------------------------------------------------------------
+* Group g integrates one window at 3j + g - 1 windows into its block. The input
+* is reversed at 17 + g - 1 windows, between readings 5 and 6, and set back at
+* 34.5 windows, before the next block.
+.param level = 25m
+.param minus1 = {window0 + 17*tclk}
+.param plus2  = {window0 + 34.5*tclk}
+.param minus2 = {window0 + frames + 18*tclk}
+.param plus3  = {window0 + frames + 34.5*tclk}
+.param minus3 = {window0 + 2*frames + 19*tclk}
+vdiff   diff    0       pwl(0 {level}  {minus1} {level}  {minus1 + 1n} {-level}
++                           {plus2} {-level}  {plus2 + 1n} {level}
++                           {minus2} {level}  {minus2 + 1n} {-level}
++                           {plus3} {-level}  {plus3 + 1n} {level}
++                           {minus3} {level}  {minus3 + 1n} {-level})
+binp    inp_s   0       v = 0.9 + v(diff)
+binn    inn_s   0       v = 0.9 - v(diff)
+rinp    inp_s   inp     1k
+rinn    inn_s   inn     1k
+
+* The default tolerance gives tap errors within 0.01% of a run at 1e-5.
+.option klu
+
+.control
+* XSPICE devices cut trtol to 1 unless told, so the analog default of 7 is set.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
+tran 1n 3.32u
+wrdata groups.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
+.endc
+.end

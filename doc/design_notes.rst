@@ -1,0 +1,230 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst -- design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=====================
+Rhitap design notes
+=====================
+
+Each note below is a failure met while the first cut was built, with its
+cause and the fix now in the design. Figures name the run that made them.
+
+1 Transconductor array and bias
+===============================
+
+1.1 Mid-rail switches at ss_cold
+--------------------------------
+
+A substrate-tied nfet_01v8_lvt beside a 4/0.15 pfet_01v8 reached about
+40 kOhm at 0.9 V with 1.62 V and -20 C, because both devices sit near
+threshold with body effect. The group node kept 40% of its offset after the
+gap. Every switch body now sits at VREF (the NMOS in an isolated p-well over
+deep n-well, the PMOS in an n-well tied to VREF), the PMOS is pfet_01v8_lvt,
+and the dump PMOS is 8/0.35. The residual after a 0.5 ns gap is 4.18% at
+ss_cold (``signoff sim signoff/rhitap.toml array_gap --corner ss_cold``).
+
+1.2 Output resistance of the plain degenerated pair
+---------------------------------------------------
+
+The lvt pair alone gave 8.3 to 9.1 MOhm a side, under the 12 MOhm that keeps
+droop under 2%. L = 2 reached only 11.5 MOhm and raised the cell output to
+13 fF. An lvt cascode with its gate 0.3 V above VREF gives 149 to 201 MOhm and
+cuts the cell output to 3.1 to 3.5 fF (``signoff sim signoff/rhitap.toml
+gm_cell --corner tt,ss_cold,ff_hot``).
+
+1.3 Test-mode tap 3 at ss_cold
+------------------------------
+
+A steered group node sits its current times the steer resistance above the
+capacitor, and the resistance of a 2/0.15 pfet_01v8 changes steeply with the
+node voltage at ss_cold, so G3 lost a different share of its charge than G1.
+Tap 3 read 0.31% off. With pfet_01v8_lvt 2/0.35 in the steer, read and clear
+gates it reads 0.12% (``signoff sim signoff/rhitap.toml array_taps --corner
+ss_cold``).
+
+1.4 Bias cascode gate near ground at ss_cold
+--------------------------------------------
+
+With a 1/8 PMOS diode, VBPC fell to 0.05 V at ss_cold (bias bench) and left
+its sink in triode. Diodes of W 2 L 6 (PMOS) and W 0.42 L 6 (NMOS) hold the mirror VDS at
+0.33 to 0.39 V, tracking the cell tails at 0.31 to 0.40 V (``signoff sim
+signoff/rhitap.toml bias --corner tt,ss_cold,ff_hot``).
+
+1.5 Dummy loads too light
+-------------------------
+
+Switched-off dummy cascodes carried about 0.7 fF less than conducting ones, so
+the three group nodes differed by 2.8 fF. The dummy NMOS is 4.5 um wide, and
+the spread is now 0.31 fF or less (``signoff sim signoff/rhitap.toml
+array_cap --corner tt,ss_cold,ff_hot``).
+
+1.6 Conversion gain under the limit at ss and 85 C
+-------------------------------------------------
+
+The cell transconductance 1/(1/gm + R/2) of the gain budget (Rhitap
+architecture, section 4) leaves out the body effect of the input pair, and
+the gap holds each group off its capacitor longer than that budget allows
+(1.24 ns at tt, 1.89 ns at ss_cold). With 77 kOhm the cell
+gave 17.25 uS at tt, and the gain row read 8.80 dB at ss_cold and 85 C
+against its 9 dB limit (``signoff sim signoff/rhitap.toml gain --corner
+ss_cold``). The degeneration is now 72 kOhm. The cell gives 18.1 uS at tt,
+with gm R/2 of 2.77 (2.23 at ff_hot, under the budget of 3), and the gain row
+reads 9.23 to 14.07 dB over its six points.
+
+2 Buffer
+========
+
+2.1 Headroom of the plain follower
+----------------------------------
+
+With an NMOS shunt device the follower's drain sits one VGS above ground, so
+it left saturation above about 1 V in (buffer bench). The buffer is now a folded flipped
+voltage follower with a PMOS shunt and an NMOS sink.
+
+2.2 Shunt device at ss_cold
+---------------------------
+
+A pfet_01v8 shunt needed about 1.08 V of VSG at ss_cold, which put the shunt
+gate at 0.54 V. With 1.05 V in, the follower went into triode and the gain
+fell to 0.81 (buffer bench, ss_cold). LVT devices for the shunt and its diode load put the shunt gate
+near 1.0 V, and the gain is 0.978 or more from 0.7 to 1.2 V in.
+
+2.3 Capacitor compensation too slow
+-----------------------------------
+
+A capacitor from the shunt gate to VDD or to the output gave 10 to 47 degrees
+of phase margin and 50 to 120 ns of settling (buffer bench, three corners). A diode load on the shunt gate
+sets the loop gain near 15 dB and damps the node, with no capacitor. The body
+tied follower alone has gm/gds near 80, so that loop gain is enough.
+
+2.4 Short shunt device
+----------------------
+
+At L = 0.15 the current ratio of shunt and load moved with the corner, giving
+23 degrees at ff_hot (buffer bench). L = 0.35, the lvt minimum, keeps the margin at 60 to 72
+degrees at every corner.
+
+2.5 Deep n-well diode model
+---------------------------
+
+The kit's pw2dn diode lost about 2.5 uA between its terminals at 0.36 V in
+ngspice and gave false operating points. The p-well to deep n-well junction
+is a 25 fF estimate in the buffer until the layout is extracted.
+
+2.6 Wide single-finger devices
+------------------------------
+
+A single-finger PMOS of W = 32 um carried 23% less current than eight fingers
+of 4 um (narrow-width binning), which broke the mirror ratios. Every device
+now uses fingers of the table's width.
+
+2.7 Follower gate on the read bus
+---------------------------------
+
+A follower of W 12 L 1 pulled the read bus along through its gate while it
+was off, and the falling step took 51.6 ns at ss_cold behind the read gate.
+W 4 L 0.5 gives 38 ns (``signoff sim signoff/rhitap.toml buffer --corner
+ss_cold``).
+
+3 Sequencer and drivers
+=======================
+
+3.1 Outputs wider than 32 bits in d_cosim
+-----------------------------------------
+
+A 34-bit output port hung ngspice under Icarus, whose d_cosim shim passes at
+most 32 bits a port. The outputs leave in two ports of 18 and 16 bits.
+
+3.2 The logic simulation can't be restarted
+-------------------------------------------
+
+After ``reset`` in one ngspice process, the Icarus shim prints "This VVP
+simulation has already run and can not be reused", and every run after the
+first of a deck saw no clock. A Verilator build restarts, but its outputs
+that were high at the end of the first run stay low in the next. Every deck
+therefore makes one transient. The alias bench runs 11.5 MHz after 0.5 MHz on
+the same powered circuit, and the taps bench steps TEST_SEL and the input
+polarity, as a tester would.
+
+3.3 Zero-delay loop in Icarus
+-----------------------------
+
+An ``always_comb`` block read its own output, and Icarus spun at one time
+step. The decode is now written with functions and continuous assignments.
+
+3.4 Test mode a frame late
+--------------------------
+
+The test-control synchronisers were held by the synchronised reset, so after
+reset they were still empty when window 0 loaded the mode, and test mode began
+one frame late. They are now reset by RST_N, so the controls are through both
+flops before window 0.
+
+3.5 Gap ended before the kit-cell sequencer settled
+---------------------------------------------------
+
+The a21oi_1 and nor2_1 outputs of the synthesised sequencer rise slowly
+through series PMOS, up to 1.74 ns after CLK at ss_cold, and the gap ended
+0.18 ns before them (driver_cells bench). The gap delay line has nine stages, not seven.
+
+3.6 Break-before-make of one gate delay
+---------------------------------------
+
+The skew between X and XB ate half of a two-inverter margin, leaving 67 ps at
+ff_hot (driver bench). The output stage closes four inverters after the
+direct path opens, which gives 99 ps or more at every corner and filters
+input glitches (``signoff sim signoff/rhitap.toml driver --corner
+tt,ss_cold,ff_hot``).
+
+4 Benches
+=========
+
+4.1 Simulation time
+-------------------
+
+The first whole-circuit run took 9 CPU minutes for 2.3 us at tt. Three
+causes were found. XSPICE devices cut trtol from 7 to 1 unless ``xtrtol`` is
+set. ngspice caps the internal step at the print step, which was 0.1 ns.
+The sparse solver is slower than KLU on this circuit of 5,900 equations. The
+decks now set ``xtrtol=7``, a 1 ns step cap and KLU (not in the noise deck,
+where KLU breaks .noise).
+
+One CI run still takes 42 minutes on 8 cores (286 CPU minutes), against the
+30 minutes aimed at, and the alias bench takes 16 CPU minutes at tt against
+the 6 of the time budget (Rhitap architecture, section 4). The circuit has
+about 1,060 MOSFETs, 750 of them in the driver block (each phase driver has a
+five-inverter tap line for break-before-make), the alias bench needs reltol
+1e-4 over 4.66 us, and the six mismatch samples of the alias row take about
+90 CPU minutes of the total.
+
+4.2 Alias figure and tolerance
+------------------------------
+
+``make convergence`` runs the alias and taps decks at reltol 1e-3, 1e-4 and
+1e-5 at tt. The alias bench reads 50.25 dB at the default 1e-3, 51.63 dB at
+1e-4 and 51.65 dB at 1e-5, so the default is 1.4 dB off while 1e-4 is within
+0.02 dB. The tap errors agree within 0.006% at all three (0.008 to 0.014% for
+tap 2, 0.029 to 0.033% for tap 3). The alias and IM3 benches run at 1e-4, the
+others at the default. The study took 70 CPU minutes.
+
+4.3 Read-bus memory in test mode
+--------------------------------
+
+Consecutive test-mode readings differed by about 2.5% (21.07 mV, then
+21.60 mV for G1 in the taps bench at tt), because the read bus and buffer
+input hold part of the previous sample. The taps bench keeps only readings
+that follow one of the same polarity.
+
+4.4 Noise over the stretch figure
+---------------------------------
+
+The noise estimate is 69.4 nV/rtHz at tt and 70.0 at ff_hot against the
+stretch figure of 50 and the budget of about 30 (Rhitap architecture,
+section 4). Split by the
+combination in rhitap/noise.py, the tt run of ``signoff run
+signoff/rhitap.toml`` gives 55.6 nV/rtHz from the cells' output noise
+currents, 41.0 from the buffer pair's noise sampled over its whole band into
+the 1 pF load, and 6.9 from kT/C of the cleared pair. Referred to the input,
+one G1 group alone is 81 nV/rtHz, well above its degeneration resistor's
+thermal noise, so the loads and tail sources of the cells are the likely
+next place to look. This is not fixed yet.

@@ -1,0 +1,148 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst -- design review findings and their cover
+.. ---------------------------------------------------------------------------
+
+=================================
+Rhitap design review
+=================================
+
+1 Findings
+==========
+
+The findings below come from a review of the architecture (Rhitap
+architecture, all sections) against the specification, made before any
+circuit was built, by hand and with charge-conservation models of the
+schedule. No circuit was simulated in that review. Each finding has the
+failing case, its severity, the fix taken into the architecture and the test
+or run that covers it here. A cover marked *later* names the part of the
+design that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A group node that moves straight from one capacitor to the next carries
+       its charge across. With nodes of 2.3 to 3.3% of C the alias rejection
+       falls from 53.0 to 43.5 dB at tt, and the test-mode taps read +0.8% and
+       -1.0%.
+     - Blocks the alias and tap rows
+     - Every group node returns to VREF through its dump gate in a gap of 0.5
+       to 1.5 ns after each rising CLK edge.
+     - Rows alias_rejection and function_tt at every corner. The array_gap
+       run at ss_cold records each group node against VREF at the end of the
+       gap (section 2).
+   * - R2
+     - A droop that scales with the connected group gives taps 0.94, 1.90,
+       2.90, 1.97, 1.00 at ff_hot, or 48.9 dB, and test-mode tap 3 reads -1.3%.
+     - Degrades alias, blocks tap 3
+     - Cell output resistance of 12 MOhm or more a side at ff_hot.
+     - Rows tap2_ratio, tap3_ratio and alias_rejection at ff_hot. The gm_cell
+       bench prints the output resistance at each corner (section 2). The
+       model's output conductance from a block run is *later* (model).
+   * - R3
+     - The G3 node carries four more cell drains than G1. Read over both
+       positions of a group, tap 3 reads about -0.7%.
+     - Blocks the tap rows
+     - In test mode the selected group integrates one window at its first
+       position into a capacitor at VREF. G1 and G2 are padded with dummy
+       loads so the three nodes agree within 4 fF.
+     - Rows tap2_ratio and tap3_ratio at every corner. The array_cap bench
+       gives the schematic node capacitances (section 2). The extracted ones
+       are *later* (array layout).
+   * - R4
+     - With 0.5% systematic error and a sigma of 0.3%, ten samples all stay
+       within 1% with a probability of only 0.49 to 0.61.
+     - Blocks the mismatch rows
+     - Tap ratio sigma of 0.15% or less and systematic error of 0.3% or less,
+       res_high_po at w 1 um or wider, every cell its own instance.
+     - Rows tap2_ratio_mismatch and tap3_ratio_mismatch, ten samples.
+   * - R5
+     - A follower with its body at VSS has a gain of 0.77 to 0.83, which puts
+       ss at 85 C below 9 dB.
+     - Blocks the gain row
+     - The follower's input device sits in an isolated p-well with its body
+       tied to its source. G1 is sized for the real chain gain.
+     - The buffer bench prints the buffer's own gain. Row gain at six points.
+   * - R6
+     - The gain row quoted at favourable temperatures leaves 0.4 dB of margin
+       once the resistor's temperature coefficient works against the process.
+     - Blocks the gain row
+     - Typical gain centred at 11.9 dB, everything but R times C within
+       +/-0.35 dB.
+     - Row gain at -20 C and 85 C at every corner.
+   * - R7
+     - A steered group has no DC path and a dumped one is held by an ideal
+       VREF, so a static .noise run weighs the groups wrongly.
+     - Makes the noise figure dishonest
+     - Each group is held at VREF through a 0 V sense source, its noise
+       current referred to the input by its own transconductance and
+       combined with its window count, plus kT/C and the buffer.
+     - Row noise (stretch) and the unit tests of the noise combination.
+   * - R8
+     - A change of TEST_SEL within setup time of window 3k+2 turns on steer
+       and dump of one group together for a whole window.
+     - Makes the tap measurement dishonest
+     - TEST_EN and TEST_SEL pass two synchronising flops and take effect at
+       n = 0. Steer and dump of a group come from one registered select. Two
+       samples are discarded after any change.
+     - The sequencer testbench changes TEST_SEL at every window phase and
+       checks one destination per group in every window.
+   * - R9
+     - IM3 at extra temperatures and faults on long benches need about 236
+       CPU minutes. The alias output near 1 mV sits inside the default
+       tolerance.
+     - CI overrun, dishonest figure
+     - IM3 at its three corners, faults on short benches, the alias bench at
+       reltol 1e-5.
+     - The alias bench runs at reltol 1e-4, with the tolerance study of
+       section 2. The CI wall time is recorded in the README.
+   * - R10
+     - 39 flops at 36 MHz take about 57 uW of clock power, plus about 20 uW
+       on the clock net, against 20 uW budgeted.
+     - Degrades the power aim
+     - Budget of 60 uW, Johnson counter with registered outputs.
+     - Row power, with the sequencer simulated as kit cells.
+   * - R11
+     - A model built from tap gains, switch loss and droop alone misses the
+       transistors by more than 3 dB.
+     - Blocks the agreement goal
+     - The node return of R1, and a model carrying each group's
+       transconductance, node capacitance and output conductance from block
+       runs.
+     - Row model_alias and the model agreement goal, *later* (model).
+
+The follower shifts the level by one VGS, so the ADC sees a common mode near
+0.5 V. This is not a fault. Row output_cm is taken on the capacitor pair at
+readout, and the datasheet reports the ADC-side level.
+
+2 Recorded runs
+===============
+
+The runs below cover findings R1, R2, R3 and R9 on the schematic netlists.
+Each names its command and corner.
+
+R1. ``signoff sim signoff/rhitap.toml array_gap --corner tt,ss_cold,ff_hot``
+drives the array from bench sources with a gap of 0.5 ns, shorter than the
+driver's 0.61 ns at ff_hot. At the end of the gap the worst group node keeps
+4.18% of its offset from VREF at ss_cold (G1 N side), and 0.17% at tt and
+ff_hot, against the 5% of the finding.
+
+R2. ``signoff sim signoff/rhitap.toml gm_cell --corner tt,ss_cold,ff_hot``
+gives a cell output resistance of 197, 149 and 201 MOhm a side at 0.9 V
+(tt, ss_cold, ff_hot). At the low end of the range (0.65 V) ff_hot gives
+15.5 MOhm, still above the 12 MOhm of the finding.
+
+R3. ``signoff sim signoff/rhitap.toml array_cap --corner tt,ss_cold,ff_hot``
+gives group nodes of 58.8 to 61.6 fF, 2.95% of C at tt and 3.08% at
+ss_cold, which is just over the 3% budget. The three nodes agree within
+0.15, 0.20 and 0.31 fF.
+
+R9. The tolerance study is in the design notes, section 4.2. One CI run on 8
+cores took 42 minutes, over the 30 aimed at. The cause is in the design
+notes, section 4.1.
