@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rhitap.toml
 
-.PHONY: all test typical signoff convergence tables clean
+.PHONY: all test typical signoff convergence crossed tables clean
 
 all: sequencer
 
@@ -21,7 +21,7 @@ test: all sequencer-test
 # Whole circuit at typical, and sign-off
 # ----------------------------------------------------------------------------
 typical: all
-	$(SIGNOFF) sim $(CONFIG) alias gain im3 taps power buffer --corner tt
+	$(SIGNOFF) sim $(CONFIG) alias gain im3 taps power buffer --corner tt --samples 0
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
@@ -39,6 +39,16 @@ convergence: all
 	        benches/$$bench.sp > build/convergence/$${bench}_$$exponent.sp; \
 	done; done
 	$(SIGNOFF) sim benches/convergence.toml alias_3 alias_4 alias_5 taps_3 taps_4 taps_5 --corner tt
+
+# ----------------------------------------------------------------------------
+# Block benches at the crossed corners of benches/crossed.toml
+# ----------------------------------------------------------------------------
+CROSSED := ss_hot,ff_cold,ff_hot_low_vdd,ss_cold_high_vdd,ss_cold_rc_low,ff_hot_rc_high,sf_cold,fs_cold
+
+crossed: all
+	for bench in gm_cell bias array_cap array_gap array_taps buffer noise driver sequencer; do \
+	    $(SIGNOFF) sim benches/crossed.toml $$bench --corner $(CROSSED) || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # gm/ID tables (committed, about 5 minutes)

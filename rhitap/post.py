@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from .waveform import MeasurementError, column, falling_edges, output_samples, read_table, sample
+from .waveform import MeasurementError, column, output_samples, read_table, sample
 
 # SAMPLE pulses after reset that read incomplete pairs
 DISCARDED = 2
