@@ -98,5 +98,14 @@ let tap3_ratio = tap3_mv/tap1_mv
 let tap2_error_pct = 100*abs(tap2_ratio/2 - 1)
 let tap3_error_pct = 100*abs(tap3_ratio/3 - 1)
 print tap1_mv tap2_mv tap3_mv offset_mv tap2_ratio tap3_ratio tap2_error_pct tap3_error_pct
+
+* ----------------------------------------------------------------------------
+* Common mode left on the G3 pairs
+* ----------------------------------------------------------------------------
+* A G3 reading holds six cell windows, a normal-mode sample eighteen.
+let cm4_mv = 1e3*((top4p + top4n)/2 - 0.9)
+let cm5_mv = 1e3*((top5p + top5n)/2 - 0.9)
+let g3_cm_mv = (abs(cm4_mv) + abs(cm5_mv) + abs(abs(cm4_mv) - abs(cm5_mv)))/2
+print cm4_mv cm5_mv g3_cm_mv
 .endc
 .end
