@@ -43,7 +43,7 @@ convergence: all
 # ----------------------------------------------------------------------------
 # Block benches at the crossed corners of benches/crossed.toml
 # ----------------------------------------------------------------------------
-CROSSED := ss_hot,ff_cold,ff_hot_low_vdd,ss_cold_high_vdd,ss_cold_rc_low,ff_hot_rc_high,sf_cold,fs_cold
+CROSSED := ss_hot,ff_cold,ff_hot_low_vdd,ss_cold_high_vdd,ss_cold_rc_low,ff_hot_rc_high,sf_cold,fs_cold,sf_hot,fs_hot
 
 crossed: all
 	for bench in gm_cell bias array_cap array_gap array_taps buffer noise driver sequencer; do \
