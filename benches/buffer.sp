@@ -28,7 +28,8 @@ xbias_3   vdd    0      ibias3 vbn3 vbp3 vbpc3 ibhi vdd  rhitap_bias
 * ----------------------------------------------------------- read phases ----
 * Pair A is read first and leaves its level on the read bus. Pair B is then
 * read against it, a rising step on the P side and a falling one on the N
-* side. B closes 0.5 ns after A opens, as the driver breaks before it makes.
+* side. The read gates change 1.3 ns after the clock edge at 99.5 ns, where
+* the driver's gap ends at tt, and B closes 0.5 ns after A opens.
 vread_a   rda0   0      pwl(0 0     5n 0     5.3n {vdd} 100n {vdd} 100.3n 0)
 vread_ab  rdab0  0      pwl(0 {vdd} 5n {vdd} 5.3n 0     100n 0     100.3n {vdd})
 vread_b   rdb0   0      pwl(0 0     100.8n 0     101.1n {vdd})
@@ -45,7 +46,9 @@ xgate_pa  pap    rdp    rda    rdab  well  rhitap_switch
 xgate_pb  pbp    rdp    rdb    rdbb  well  rhitap_switch
 cbus_p    rdp    0      50f                                         $ estimated wire load, bus and four idle read gates
 xbuf_p    vdd    0      rdp    outp  outp ibp  rhitap_buffer
-xadc_p    outp   0      sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+cout_p    outp   0      15f                                         $ estimated wire load, route to the ADC pin
+xtrack_p  outp   adcp   sample sample_b vdd 0 adc_switch
+xadc_p    adcp   0      sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * ---------------------------------------------------------------- N side ----
 xpair_na  pan    0      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -54,7 +57,30 @@ xgate_na  pan    rdn    rda    rdab  well  rhitap_switch
 xgate_nb  pbn    rdn    rdb    rdbb  well  rhitap_switch
 cbus_n    rdn    0      50f                                         $ estimated wire load, bus and four idle read gates
 xbuf_n    vdd    0      rdn    outn  outn ibn  rhitap_buffer
-xadc_n    outn   0      sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+cout_n    outn   0      15f                                         $ estimated wire load, route to the ADC pin
+xtrack_n  outn   adcn   sample sample_b vdd 0 adc_switch
+xadc_n    adcn   0      sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+
+* ------------------------------------------------------------------ ADC ----
+* The ADC's capacitor tracks the output while SAMPLE is high and holds it
+* while it is low. SAMPLE falls at the falling clock edge of the last read
+* window of pair A, 13.9 ns before the read gates change, and rises 0.9 ns
+* before B is read, as the driver makes it. The ADC samples B at the next
+* fall, 2.5 windows after the edge at 99.5 ns.
+.param t_edge   = 99.5n
+.param t_gate   = 100.8n
+.param t_hold   = {t_edge - 0.5/36e6}
+.param t_track  = {t_gate - 0.9n}
+.param t_sample = {t_edge + 2.5/36e6}
+.csparam adc_sample = {t_sample}
+vsample   sample   0    pwl(0 {vdd} {t_hold} {vdd} {t_hold + 0.1n} 0 {t_track} 0 {t_track + 0.1n} {vdd})
+vsample_b sample_b 0    pwl(0 0 {t_hold} 0 {t_hold + 0.1n} {vdd} {t_track} {vdd} {t_track + 0.1n} 0)
+
+* sampling switch of the ADC
+.subckt adc_switch a b on onb vdd vss
+xn  a  on   b  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xp  a  onb  b  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+.ends adc_switch
 
 .ic v(pap)={vlow} v(pbp)={vhigh} v(rdp)={vlow} v(pan)={vhigh} v(pbn)={vlow} v(rdn)={vhigh}
 
@@ -84,12 +110,12 @@ set num_threads=1
 * -------------------------------------------------------------- settling ----
 tran 20p 300n
 let t_read = 100.95n
-meas tran start_p find v(outp) at=100.8n
-meas tran final_p find v(outp) at=299n
-meas tran start_n find v(outn) at=100.8n
-meas tran final_n find v(outn) at=299n
-let error_p = abs(v(outp) - final_p)
-let error_n = abs(v(outn) - final_n)
+meas tran start_p find v(adcp) at=100.8n
+meas tran final_p find v(adcp) at=299n
+meas tran start_n find v(adcn) at=100.8n
+meas tran final_n find v(adcn) at=299n
+let error_p = abs(v(adcp) - final_p)
+let error_n = abs(v(adcn) - final_n)
 let band_p  = 0.005 * abs(final_p - start_p)
 let band_n  = 0.005 * abs(final_n - start_n)
 meas tran edge_p when error_p=$&band_p cross=last
@@ -99,7 +125,8 @@ let settle_fall_ns = (edge_n - t_read) / 1n
 let settle_ns      = (settle_rise_ns + settle_fall_ns + abs(settle_rise_ns - settle_fall_ns)) / 2
 let step_rise_v    = final_p - start_p
 let step_fall_v    = final_n - start_n
-print settle_rise_ns settle_fall_ns step_rise_v step_fall_v
+let time_available_ns = (adc_sample - t_read) / 1n
+print settle_rise_ns settle_fall_ns step_rise_v step_fall_v time_available_ns
 
 * An output that does not move would pass at once, so settle_ns is printed
 * only for a real step in each direction.

@@ -11,9 +11,10 @@
 .param tfirst  = 2n
 .param release = {tfirst + 0.5*tclk}
 
-* Window 0 opens at the third clock edge after release
-.param edge1   = {tfirst + 4*tclk}
-.param edge2   = {tfirst + 5*tclk}
+* The sequencer presents window 0 from the third clock edge after release,
+* and the switches enter it at the fourth
+.param edge1   = {tfirst + 5*tclk}
+.param edge2   = {tfirst + 6*tclk}
 .param v10     = {0.1*vdd}
 .param v50     = {0.5*vdd}
 .param v90     = {0.9*vdd}
@@ -42,7 +43,7 @@ xsequencer vlogic 0 clks rst_n test_en test_sel1 test_sel0
 + d1 d2 d3
 + r0 r1 r2 r3 r4 r5
 + cl0 cl1 cl2 cl3 cl4 cl5
-+ sample rhitap_sequencer
++ lr rhitap_sequencer
 
 xdut vdd 0 clk clks
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5
@@ -50,7 +51,7 @@ xdut vdd 0 clk clks
 + s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
 + d1 d2 d3
 + r0 r1 r2 r3 r4 r5
-+ cl0 cl1 cl2 cl3 cl4 cl5
++ cl0 cl1 cl2 cl3 cl4 cl5 lr
 + en_s1_0 enb_s1_0 en_s1_1 enb_s1_1 en_s1_2 enb_s1_2
 + en_s1_3 enb_s1_3 en_s1_4 enb_s1_4 en_s1_5 enb_s1_5
 + en_s2_0 enb_s2_0 en_s2_1 enb_s2_1 en_s2_2 enb_s2_2
@@ -62,7 +63,7 @@ xdut vdd 0 clk clks
 + en_r3 enb_r3 en_r4 enb_r4 en_r5 enb_r5
 + en_cl0 enb_cl0 en_cl1 enb_cl1 en_cl2 enb_cl2
 + en_cl3 enb_cl3 en_cl4 enb_cl4 en_cl5 enb_cl5
-+ rhitap_driver
++ sample rhitap_driver
 
 * estimated wire loads, sequencer to driver
 cwire_s1_0  s1_0  0 10f
@@ -98,7 +99,10 @@ cwire_cl2   cl2   0 10f
 cwire_cl3   cl3   0 10f
 cwire_cl4   cl4   0 10f
 cwire_cl5   cl5   0 10f
-cstrobe     sample 0 10f
+cwire_lr    lr    0 10f
+
+* ADC strobe pin and its route
+cstrobe     sample 0 25f
 
 * ----------------------------------------------------------------------------
 * Switch gate loads
@@ -154,27 +158,29 @@ cwire_clks clks 0 20f
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.tran 20p {edge1 + 3*tclk}
+.tran 20p {edge1 + 4*tclk}
 
 * ----------------------------------------------------------------------------
-* Edge 1: G1 moves from pair 0 to 5, G2 from pair 5 to 0
+* Edge 1: G1 moves from pair 0 to 5, G2 from pair 5 to 0, last_read rises
 * ----------------------------------------------------------------------------
-.meas tran clk1        when v(clk)=v50         rise=1 td={edge1 - 1n}
-.meas tran clks1       when v(clks)=v50        rise=1 td={edge1 - 1n}
-.meas tran gap_on1     when v(xdut.gapb)=v50   fall=1 td={edge1 - 1n}
-.meas tran gap_off1    when v(xdut.gapb)=v50   rise=1 td={edge1 - 1n}
+.meas tran clk1        when v(clk)=v50                 rise=1 td={edge1 - 1n}
+.meas tran ck1         when v(xdut.ck)=v50             rise=1 td={edge1 - 1n}
+.meas tran wide_on1    when v(xdut.wide)=v50           rise=1 td={edge1 - 1n}
+.meas tran wide_off1   when v(xdut.wide)=v50           fall=1 td={edge1 - 1n}
+.meas tran dump_on1    when v(xdut.dump)=v50           rise=1 td={edge1 - 1n}
+.meas tran dump_off1   when v(xdut.dump)=v50           fall=1 td={edge1 - 1n}
 
-* sequencer outputs leaving and reaching their rails
-.meas tran leave1_a    when v(s1_0)=v90        fall=1 td={edge1 - 1n}
-.meas tran leave1_b    when v(s1_5)=v10        rise=1 td={edge1 - 1n}
-.meas tran leave1_c    when v(s2_5)=v90        fall=1 td={edge1 - 1n}
-.meas tran leave1_d    when v(s2_0)=v10        rise=1 td={edge1 - 1n}
-.meas tran settle1_a   when v(s1_0)=v10        fall=1 td={edge1 - 1n}
-.meas tran settle1_b   when v(s1_5)=v90        rise=1 td={edge1 - 1n}
-.meas tran settle1_c   when v(s2_5)=v10        fall=1 td={edge1 - 1n}
-.meas tran settle1_d   when v(s2_0)=v90        rise=1 td={edge1 - 1n}
+* retimed phases at their gating inputs, leaving and reaching their rails
+.meas tran leave1_a    when v(xdut.xs1_0.qb)=v10       rise=1 td={edge1 - 1n}
+.meas tran leave1_b    when v(xdut.xs1_5.qb)=v90       fall=1 td={edge1 - 1n}
+.meas tran leave1_c    when v(xdut.xs2_5.qb)=v10       rise=1 td={edge1 - 1n}
+.meas tran leave1_d    when v(xdut.xs2_0.qb)=v90       fall=1 td={edge1 - 1n}
+.meas tran settle1_a   when v(xdut.xs1_0.qb)=v90       rise=1 td={edge1 - 1n}
+.meas tran settle1_b   when v(xdut.xs1_5.qb)=v10       fall=1 td={edge1 - 1n}
+.meas tran settle1_c   when v(xdut.xs2_5.qb)=v90       rise=1 td={edge1 - 1n}
+.meas tran settle1_d   when v(xdut.xs2_0.qb)=v10       fall=1 td={edge1 - 1n}
 
-* gate outputs
+* switch gates
 .meas tran s10_off_n   when v(en_s1_0)=v50     fall=1 td={edge1 - 1n}
 .meas tran s10_off_p   when v(enb_s1_0)=v50    rise=1 td={edge1 - 1n}
 .meas tran d1_on_n     when v(en_d1)=v50       rise=1 td={edge1 - 1n}
@@ -192,41 +198,51 @@ cwire_clks clks 0 20f
 .meas tran s20_on_n    when v(en_s2_0)=v50     rise=1 td={edge1 - 1n}
 .meas tran s20_on_p    when v(enb_s2_0)=v50    fall=1 td={edge1 - 1n}
 
+* read 4 stays on and is held open through the gap
+.meas tran r4_gap_off_n when v(en_r4)=v50      fall=1 td={edge1 - 1n}
+.meas tran r4_gap_off_p when v(enb_r4)=v50     rise=1 td={edge1 - 1n}
+.meas tran r4_gap_on_n  when v(en_r4)=v50      rise=1 td={edge1 - 1n}
+.meas tran r4_gap_on_p  when v(enb_r4)=v50     fall=1 td={edge1 - 1n}
+
 * ----------------------------------------------------------------------------
 * Edge 2: G1 and G2 to their dumps, G3 to pair 0, read moves from pair 4 to 5
 * ----------------------------------------------------------------------------
-.meas tran clk2        when v(clk)=v50         rise=1 td={edge2 - 1n}
-.meas tran gap_on2     when v(xdut.gapb)=v50   fall=1 td={edge2 - 1n}
-.meas tran gap_off2    when v(xdut.gapb)=v50   rise=1 td={edge2 - 1n}
+.meas tran clk2        when v(clk)=v50                 rise=1 td={edge2 - 1n}
+.meas tran wide_on2    when v(xdut.wide)=v50           rise=1 td={edge2 - 1n}
+.meas tran wide_off2   when v(xdut.wide)=v50           fall=1 td={edge2 - 1n}
+.meas tran dump_on2    when v(xdut.dump)=v50           rise=1 td={edge2 - 1n}
+.meas tran dump_off2   when v(xdut.dump)=v50           fall=1 td={edge2 - 1n}
 
-.meas tran leave2_a    when v(s1_5)=v90        fall=1 td={edge2 - 1n}
-.meas tran leave2_b    when v(s2_0)=v90        fall=1 td={edge2 - 1n}
-.meas tran leave2_c    when v(s3_0)=v10        rise=1 td={edge2 - 1n}
-.meas tran leave2_d    when v(d1)=v10          rise=1 td={edge2 - 1n}
-.meas tran leave2_e    when v(d3)=v90          fall=1 td={edge2 - 1n}
-.meas tran leave2_f    when v(r4)=v90          fall=1 td={edge2 - 1n}
-.meas tran leave2_g    when v(r5)=v10          rise=1 td={edge2 - 1n}
-.meas tran leave2_h    when v(cl4)=v10         rise=1 td={edge2 - 1n}
-.meas tran settle2_a   when v(s1_5)=v10        fall=1 td={edge2 - 1n}
-.meas tran settle2_b   when v(s2_0)=v10        fall=1 td={edge2 - 1n}
-.meas tran settle2_c   when v(s3_0)=v90        rise=1 td={edge2 - 1n}
-.meas tran settle2_d   when v(d1)=v90          rise=1 td={edge2 - 1n}
-.meas tran settle2_e   when v(d3)=v10          fall=1 td={edge2 - 1n}
-.meas tran settle2_f   when v(r4)=v10          fall=1 td={edge2 - 1n}
-.meas tran settle2_g   when v(r5)=v90          rise=1 td={edge2 - 1n}
-.meas tran settle2_h   when v(cl4)=v90         rise=1 td={edge2 - 1n}
+.meas tran leave2_a    when v(xdut.xs1_5.qb)=v10       rise=1 td={edge2 - 1n}
+.meas tran leave2_b    when v(xdut.xs2_0.qb)=v10       rise=1 td={edge2 - 1n}
+.meas tran leave2_c    when v(xdut.xs3_0.qb)=v90       fall=1 td={edge2 - 1n}
+.meas tran leave2_d    when v(xdut.xd1.q)=v10          rise=1 td={edge2 - 1n}
+.meas tran leave2_e    when v(xdut.xd3.q)=v90          fall=1 td={edge2 - 1n}
+.meas tran leave2_f    when v(xdut.xr4.qb)=v10         rise=1 td={edge2 - 1n}
+.meas tran leave2_g    when v(xdut.xr5.qb)=v90         fall=1 td={edge2 - 1n}
+.meas tran leave2_h    when v(xdut.xcl4.qb)=v90        fall=1 td={edge2 - 1n}
+.meas tran settle2_a   when v(xdut.xs1_5.qb)=v90       rise=1 td={edge2 - 1n}
+.meas tran settle2_b   when v(xdut.xs2_0.qb)=v90       rise=1 td={edge2 - 1n}
+.meas tran settle2_c   when v(xdut.xs3_0.qb)=v10       fall=1 td={edge2 - 1n}
+.meas tran settle2_d   when v(xdut.xd1.q)=v90          rise=1 td={edge2 - 1n}
+.meas tran settle2_e   when v(xdut.xd3.q)=v10          fall=1 td={edge2 - 1n}
+.meas tran settle2_f   when v(xdut.xr4.qb)=v90         rise=1 td={edge2 - 1n}
+.meas tran settle2_g   when v(xdut.xr5.qb)=v10         fall=1 td={edge2 - 1n}
+.meas tran settle2_h   when v(xdut.xcl4.qb)=v10        fall=1 td={edge2 - 1n}
 
 .meas tran s15_off_n   when v(en_s1_5)=v50     fall=1 td={edge2 - 1n}
 .meas tran s15_off_p   when v(enb_s1_5)=v50    rise=1 td={edge2 - 1n}
 .meas tran d1_back_n   when v(en_d1)=v50       rise=1 td={edge2 - 1n}
 .meas tran d1_back_p   when v(enb_d1)=v50      fall=1 td={edge2 - 1n}
+.meas tran s20_off_n   when v(en_s2_0)=v50     fall=1 td={edge2 - 1n}
+.meas tran s20_off_p   when v(enb_s2_0)=v50    rise=1 td={edge2 - 1n}
+.meas tran d2_back_n   when v(en_d2)=v50       rise=1 td={edge2 - 1n}
+.meas tran d2_back_p   when v(enb_d2)=v50      fall=1 td={edge2 - 1n}
 .meas tran d3_off_n    when v(en_d3)=v50       fall=1 td={edge2 - 1n}
 .meas tran d3_off_p    when v(enb_d3)=v50      rise=1 td={edge2 - 1n}
 .meas tran s30_on_n    when v(en_s3_0)=v50     rise=1 td={edge2 - 1n}
 .meas tran s30_on_p    when v(enb_s3_0)=v50    fall=1 td={edge2 - 1n}
 
-.meas tran r4_in       when v(r4)=v50          fall=1 td={edge2 - 1n}
-.meas tran r5_in       when v(r5)=v50          rise=1 td={edge2 - 1n}
 .meas tran r4_off_n    when v(en_r4)=v50       fall=1 td={edge2 - 1n}
 .meas tran r4_off_p    when v(enb_r4)=v50      rise=1 td={edge2 - 1n}
 .meas tran r5_on_n     when v(en_r5)=v50       rise=1 td={edge2 - 1n}
@@ -235,36 +251,58 @@ cwire_clks clks 0 20f
 .meas tran cl4_on_p    when v(enb_cl4)=v50     fall=1 td={edge2 - 1n}
 
 * ----------------------------------------------------------------------------
+* SAMPLE over windows 1 to 4
+* ----------------------------------------------------------------------------
+.meas tran sample_fall1 when v(sample)=v50     fall=1 td={edge1}
+.meas tran sample_rise1 when v(sample)=v50     rise=1 td={edge1}
+.meas tran sample_fall2 when v(sample)=v50     fall=2 td={edge1}
+.meas tran clk_fall1    when v(clk)=v50        fall=1 td={edge1}
+
+* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 * A switch counts as open once both of its gates have crossed mid-supply, and
 * as closing as soon as either gate has. The gap is the time for which both
-* gates of a dump switch are closed. The lead runs from GAPB falling to the
-* first sequencer output leaving its rail by 10%, the trail from the last
-* output coming within 10% of its rail to GAPB rising.
-.meas tran gap_ns param='1e9*min(min(d1_off_n, d1_off_p) - max(d1_on_n, d1_on_p),
-+                                   min(d2_off_n, d2_off_p) - max(d2_on_n, d2_on_p))'
-.meas tran gap_pulse_ns param='1e9*min(gap_off1 - gap_on1, gap_off2 - gap_on2)'
-.meas tran gap_lead_ns param='1e9*min(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)) - gap_on1,
-+   min(min(min(leave2_a, leave2_b), min(leave2_c, leave2_d)),
-+       min(min(leave2_e, leave2_f), min(leave2_g, leave2_h))) - gap_on2)'
-.meas tran gap_trail_ns param='1e9*min(gap_off1 - max(max(settle1_a, settle1_b), max(settle1_c, settle1_d)),
-+   gap_off2 - max(max(max(settle2_a, settle2_b), max(settle2_c, settle2_d)),
-+                  max(max(settle2_e, settle2_f), max(settle2_g, settle2_h))))'
+* gates of a dump switch are closed. The lead runs from a pulse reaching
+* mid-supply to the first retimed phase at its gating input leaving its rail
+* by 10%, WIDE for steer, read and clear and DUMP for dump. The trail runs
+* from the last phase coming within 10% of its rail to the pulse falling.
+.meas tran gap_ns      param='1e9*min(min(d1_off_n, d1_off_p) - max(d1_on_n, d1_on_p),
++                                     min(d2_off_n, d2_off_p) - max(d2_on_n, d2_on_p))'
+.meas tran gap_max_ns  param='1e9*max(max(d1_off_n, d1_off_p) - min(d1_on_n, d1_on_p),
++                                     max(d2_off_n, d2_off_p) - min(d2_on_n, d2_on_p))'
+.meas tran wide_ns     param='1e9*max(wide_off1 - wide_on1, wide_off2 - wide_on2)'
+.meas tran hold_open_ns param='1e9*(min(r4_gap_on_n, r4_gap_on_p) - max(r4_gap_off_n, r4_gap_off_p))'
 
-.meas tran bbm_steer_dump_ns param='1e9*min(min(min(min(d1_on_n, d1_on_p) - max(s10_off_n, s10_off_p),
-+                                                    min(s15_on_n, s15_on_p) - max(d1_off_n, d1_off_p)),
-+                                                min(min(d2_on_n, d2_on_p) - max(s25_off_n, s25_off_p),
-+                                                    min(s20_on_n, s20_on_p) - max(d2_off_n, d2_off_p))),
-+                                            min(min(d1_back_n, d1_back_p) - max(s15_off_n, s15_off_p),
-+                                                min(s30_on_n, s30_on_p) - max(d3_off_n, d3_off_p)))'
+.meas tran gap_lead_ns param='1e9*min(min(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)) - wide_on1,
++   min(min(leave2_a, leave2_b), min(leave2_c, min(leave2_f, min(leave2_g, leave2_h)))) - wide_on2),
++   min(leave2_d, leave2_e) - dump_on2)'
+.meas tran gap_trail_ns param='1e9*min(min(wide_off1 - max(max(settle1_a, settle1_b), max(settle1_c, settle1_d)),
++   wide_off2 - max(max(settle2_a, settle2_b), max(settle2_c, max(settle2_f, max(settle2_g, settle2_h))))),
++   dump_off2 - max(settle2_d, settle2_e))'
+
+.meas tran bbm_start_ns param='1e9*min(min(min(d1_on_n, d1_on_p) - max(s10_off_n, s10_off_p),
++                                          min(d2_on_n, d2_on_p) - max(s25_off_n, s25_off_p)),
++                                      min(min(d1_back_n, d1_back_p) - max(s15_off_n, s15_off_p),
++                                          min(d2_back_n, d2_back_p) - max(s20_off_n, s20_off_p)))'
+.meas tran bbm_end_ns   param='1e9*min(min(min(s15_on_n, s15_on_p) - max(d1_off_n, d1_off_p),
++                                          min(s20_on_n, s20_on_p) - max(d2_off_n, d2_off_p)),
++                                      min(s30_on_n, s30_on_p) - max(d3_off_n, d3_off_p))'
+.meas tran bbm_steer_dump_ns param='min(bbm_start_ns, bbm_end_ns)'
 .meas tran bbm_read_read_ns  param='1e9*(min(r5_on_n, r5_on_p) - max(r4_off_n, r4_off_p))'
 .meas tran bbm_read_clear_ns param='1e9*(min(cl4_on_n, cl4_on_p) - max(r4_off_n, r4_off_p))'
 
-.meas tran delay_off_ns   param='1e9*(max(r4_off_n, r4_off_p) - r4_in)'
-.meas tran delay_on_ns    param='1e9*(min(r5_on_n, r5_on_p) - r5_in)'
-.meas tran clk_to_clks_ns param='1e9*(clks1 - clk1)'
-.meas tran clk_to_gap_ns  param='1e9*(gap_on1 - clk1)'
+.meas tran clk_to_ck_ns     param='1e9*(ck1 - clk1)'
+.meas tran clk_to_wide_ns   param='1e9*(wide_on1 - clk1)'
+.meas tran clk_to_dump_ns   param='1e9*(dump_on2 - clk2)'
+.meas tran clk_to_phase_ns  param='1e9*(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)) - clk1)'
+
+* SAMPLE falls at the falling CLK edge of window 1, rises with read 5 at the
+* start of window 2 and falls again in window 4
+.meas tran sample_low_ns    param='1e9*(sample_rise1 - sample_fall1)'
+.meas tran sample_high_ns   param='1e9*(sample_fall2 - sample_rise1)'
+.meas tran clk_to_sample_ns param='1e9*(sample_fall1 - clk_fall1)'
+.meas tran sample_to_read_ns param='1e9*(min(r5_on_n, r5_on_p) - sample_rise1)'
 
 * three windows hold every kind of switch change of the frame
 .meas tran driver_current avg i(vdd) from={edge1 - 1n} to={edge1 + 3*tclk - 1n}

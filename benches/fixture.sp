@@ -13,8 +13,9 @@
 .param tedge   = 100p
 .param tfirst  = 5n
 .param release = {tfirst + 2.5*tclk}
-* Two edges of the reset synchroniser, then window 0
-.param window0 = {release + 2.5*tclk}
+* Two edges of the reset synchroniser and one of the retiming flops, then
+* window 0 at the switches
+.param window0 = {release + 3.5*tclk}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and bias

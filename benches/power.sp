@@ -23,7 +23,7 @@ rinn    inn_s   inn     1k
 .param frame_start = {window0 + 18*tclk}
 .param frame_stop  = {frame_start + 18*tclk}
 .option klu
-.tran 1n 1.17u
+.tran 1n 1.2u
 .meas tran supply_mw    avg par('-1e3*v(vdd)*i(vdd)')      from={frame_start} to={frame_stop}
 .meas tran reference_mw avg par('-1e3*v(vref_s)*i(vref)')  from={frame_start} to={frame_stop}
 .meas tran power_mw     param='supply_mw + max(reference_mw, 0)'

@@ -1,6 +1,6 @@
-rhitap_sequencer as kit cells against its RTL: phases and power
+rhitap_sequencer as kit cells with the driver: phases, destinations and SAMPLE
 * ----------------------------------------------------------------------------
-* sequencer.sp -- synthesised sequencer checked against the d_cosim model
+* sequencer.sp -- synthesised sequencer and driver against the RTL
 * ----------------------------------------------------------------------------
 .include ../ip/rhitap_driver.spice
 .include ../build/synth/rhitap_sequencer_cells.spice
@@ -8,16 +8,23 @@ rhitap_sequencer as kit cells against its RTL: phases and power
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* Window 0 opens at the third clock edge after release. The first frame runs
-* in normal mode, the second with G1 alone and the third, cut short, with G3.
+* The sequencer presents window 0 from the third clock edge after release,
+* and the switches enter it at the fourth. The first frame runs in normal
+* mode. TEST_EN then rises, and TEST_SEL steps through 1, 2 and 3 every 1.06
+* windows, so that it changes in every window of the frame and at every point
+* of the window. TEST_EN falls again before the last frame.
 .param fclk     = 36e6
 .param tclk     = {1/fclk}
 .param tedge    = 100p
 .param tfirst   = 2n
 .param release  = {tfirst + 0.5*tclk}
 .param frame0   = {tfirst + 3*tclk}
-.param reselect = {frame0 + 24.5*tclk}
-.param tstop    = {frame0 + 42*tclk}
+.param window0  = {tfirst + 4*tclk}
+.param test_on  = {window0 + 8.4*tclk}
+.param steps    = {window0 + 9*tclk}
+.param step     = {1.06*tclk}
+.param test_off = {window0 + 60.2*tclk}
+.param tstop    = {window0 + 80*tclk}
 .param v50      = {0.5*vdd}
 
 * ----------------------------------------------------------------------------
@@ -29,101 +36,157 @@ vclk    clk_s    0       pulse(0 {vdd} {tfirst} {tedge} {tedge} {tclk/2 - tedge}
 rclk    clk_s    clk     100
 vrst    rst_s    0       pwl(0 0 {release} 0 {release + tedge} {vdd})
 rrst    rst_s    rst_n   1k
-vten    ten_s    0       {vdd}
+vten    ten_s    0       pwl(0 0 {test_on} 0 {test_on + tedge} {vdd} {test_off} {vdd} {test_off + tedge} 0)
 rten    ten_s    test_en 1k
-vsel1   sel1_s   0       pwl(0 0 {reselect} 0 {reselect + tedge} {vdd})
+
+* TEST_SEL = 1 + (step count mod 3), with 50 ps edges from the RC
+bselect select   0       v = 'time < steps ? 0 : 1 + floor((time - steps)/step) - 3*floor(floor((time - steps)/step)/3)'
+bsel1   sel1_s   0       v = '(v(select) > 1.5) * vdd'
+bsel0   sel0_s   0       v = '(abs(v(select) - 1) < 0.5 || abs(v(select) - 3) < 0.5) * vdd'
 rsel1   sel1_s   test_sel1 1k
-vsel0   sel0_s   0       pwl(0 {vdd} {reselect} {vdd} {reselect + tedge} {vdd})
 rsel0   sel0_s   test_sel0 1k
+csel1   test_sel1 0      50f
+csel0   test_sel0 0      50f
 
 * ----------------------------------------------------------------------------
-* Sequencer as kit cells, on its own supply
+* Sequencer as kit cells on its own supply, and the driver
 * ----------------------------------------------------------------------------
-xcells vlogic 0 clk rst_n test_en test_sel1 test_sel0
+xcells vlogic 0 clks rst_n test_en test_sel1 test_sel0
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5
 + s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
 + s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
 + d1 d2 d3
 + r0 r1 r2 r3 r4 r5
 + cl0 cl1 cl2 cl3 cl4 cl5
-+ sample
++ lr
 + rhitap_sequencer
 
-* estimated wire loads, sequencer to driver
-cwire_s1_0   s1_0   0 10f
-cwire_s1_1   s1_1   0 10f
-cwire_s1_2   s1_2   0 10f
-cwire_s1_3   s1_3   0 10f
-cwire_s1_4   s1_4   0 10f
-cwire_s1_5   s1_5   0 10f
-cwire_s2_0   s2_0   0 10f
-cwire_s2_1   s2_1   0 10f
-cwire_s2_2   s2_2   0 10f
-cwire_s2_3   s2_3   0 10f
-cwire_s2_4   s2_4   0 10f
-cwire_s2_5   s2_5   0 10f
-cwire_s3_0   s3_0   0 10f
-cwire_s3_1   s3_1   0 10f
-cwire_s3_2   s3_2   0 10f
-cwire_s3_3   s3_3   0 10f
-cwire_s3_4   s3_4   0 10f
-cwire_s3_5   s3_5   0 10f
-cwire_d1     d1     0 10f
-cwire_d2     d2     0 10f
-cwire_d3     d3     0 10f
-cwire_r0     r0     0 10f
-cwire_r1     r1     0 10f
-cwire_r2     r2     0 10f
-cwire_r3     r3     0 10f
-cwire_r4     r4     0 10f
-cwire_r5     r5     0 10f
-cwire_cl0    cl0    0 10f
-cwire_cl1    cl1    0 10f
-cwire_cl2    cl2    0 10f
-cwire_cl3    cl3    0 10f
-cwire_cl4    cl4    0 10f
-cwire_cl5    cl5    0 10f
-cwire_sample sample 0 10f
+xdriver vdd 0 clk clks
++ s1_0 s1_1 s1_2 s1_3 s1_4 s1_5
++ s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
++ s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
++ d1 d2 d3
++ r0 r1 r2 r3 r4 r5
++ cl0 cl1 cl2 cl3 cl4 cl5 lr
++ en_s1_0 enb_s1_0 en_s1_1 enb_s1_1 en_s1_2 enb_s1_2 en_s1_3 enb_s1_3 en_s1_4 enb_s1_4 en_s1_5 enb_s1_5
++ en_s2_0 enb_s2_0 en_s2_1 enb_s2_1 en_s2_2 enb_s2_2 en_s2_3 enb_s2_3 en_s2_4 enb_s2_4 en_s2_5 enb_s2_5
++ en_s3_0 enb_s3_0 en_s3_1 enb_s3_1 en_s3_2 enb_s3_2 en_s3_3 enb_s3_3 en_s3_4 enb_s3_4 en_s3_5 enb_s3_5
++ en_d1 enb_d1 en_d2 enb_d2 en_d3 enb_d3 en_r0 enb_r0 en_r1 enb_r1 en_r2 enb_r2
++ en_r3 enb_r3 en_r4 enb_r4 en_r5 enb_r5 en_cl0 enb_cl0 en_cl1 enb_cl1 en_cl2 enb_cl2
++ en_cl3 enb_cl3 en_cl4 enb_cl4 en_cl5 enb_cl5
++ sample rhitap_driver
 
-* driver input gates
-xin_s1_0   s1_0   vdd in_s1_0   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s1_1   s1_1   vdd in_s1_1   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s1_2   s1_2   vdd in_s1_2   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s1_3   s1_3   vdd in_s1_3   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s1_4   s1_4   vdd in_s1_4   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s1_5   s1_5   vdd in_s1_5   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s2_0   s2_0   vdd in_s2_0   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s2_1   s2_1   vdd in_s2_1   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s2_2   s2_2   vdd in_s2_2   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s2_3   s2_3   vdd in_s2_3   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s2_4   s2_4   vdd in_s2_4   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s2_5   s2_5   vdd in_s2_5   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s3_0   s3_0   vdd in_s3_0   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s3_1   s3_1   vdd in_s3_1   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s3_2   s3_2   vdd in_s3_2   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s3_3   s3_3   vdd in_s3_3   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s3_4   s3_4   vdd in_s3_4   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_s3_5   s3_5   vdd in_s3_5   vdd 0 rhitap_driver_nand wn=1 wp=1
-xin_d1     d1     in_d1     vdd 0 rhitap_driver_inv wn=0.5 wp=1
-xin_d2     d2     in_d2     vdd 0 rhitap_driver_inv wn=0.5 wp=1
-xin_d3     d3     in_d3     vdd 0 rhitap_driver_inv wn=0.5 wp=1
-xin_r0     r0     in_r0     vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_r1     r1     in_r1     vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_r2     r2     in_r2     vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_r3     r3     in_r3     vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_r4     r4     in_r4     vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_r5     r5     in_r5     vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_cl0    cl0    in_cl0    vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_cl1    cl1    in_cl1    vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_cl2    cl2    in_cl2    vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_cl3    cl3    in_cl3    vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_cl4    cl4    in_cl4    vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
-xin_cl5    cl5    in_cl5    vdd 0 rhitap_driver_inv wn=0.7 wp=1.4
+* estimated wire loads, sequencer to driver, and the ADC strobe pin
+
+cwire_s1_0 s1_0 0 10f
+cwire_s1_1 s1_1 0 10f
+cwire_s1_2 s1_2 0 10f
+cwire_s1_3 s1_3 0 10f
+cwire_s1_4 s1_4 0 10f
+cwire_s1_5 s1_5 0 10f
+cwire_s2_0 s2_0 0 10f
+cwire_s2_1 s2_1 0 10f
+cwire_s2_2 s2_2 0 10f
+cwire_s2_3 s2_3 0 10f
+cwire_s2_4 s2_4 0 10f
+cwire_s2_5 s2_5 0 10f
+cwire_s3_0 s3_0 0 10f
+cwire_s3_1 s3_1 0 10f
+cwire_s3_2 s3_2 0 10f
+cwire_s3_3 s3_3 0 10f
+cwire_s3_4 s3_4 0 10f
+cwire_s3_5 s3_5 0 10f
+cwire_d1   d1   0 10f
+cwire_d2   d2   0 10f
+cwire_d3   d3   0 10f
+cwire_r0   r0   0 10f
+cwire_r1   r1   0 10f
+cwire_r2   r2   0 10f
+cwire_r3   r3   0 10f
+cwire_r4   r4   0 10f
+cwire_r5   r5   0 10f
+cwire_cl0  cl0  0 10f
+cwire_cl1  cl1  0 10f
+cwire_cl2  cl2  0 10f
+cwire_cl3  cl3  0 10f
+cwire_cl4  cl4  0 10f
+cwire_cl5  cl5  0 10f
+cwire_lr   lr   0 10f
+cwire_clks clks 0 20f
+cstrobe    sample 0 25f
+
+* switch gates, two 2 um devices and 20 fF of route on each line
+cgate_s1_0 en_s1_0 0 25f
+cgateb_s1_0 enb_s1_0 0 25f
+cgate_s1_1 en_s1_1 0 25f
+cgateb_s1_1 enb_s1_1 0 25f
+cgate_s1_2 en_s1_2 0 25f
+cgateb_s1_2 enb_s1_2 0 25f
+cgate_s1_3 en_s1_3 0 25f
+cgateb_s1_3 enb_s1_3 0 25f
+cgate_s1_4 en_s1_4 0 25f
+cgateb_s1_4 enb_s1_4 0 25f
+cgate_s1_5 en_s1_5 0 25f
+cgateb_s1_5 enb_s1_5 0 25f
+cgate_s2_0 en_s2_0 0 25f
+cgateb_s2_0 enb_s2_0 0 25f
+cgate_s2_1 en_s2_1 0 25f
+cgateb_s2_1 enb_s2_1 0 25f
+cgate_s2_2 en_s2_2 0 25f
+cgateb_s2_2 enb_s2_2 0 25f
+cgate_s2_3 en_s2_3 0 25f
+cgateb_s2_3 enb_s2_3 0 25f
+cgate_s2_4 en_s2_4 0 25f
+cgateb_s2_4 enb_s2_4 0 25f
+cgate_s2_5 en_s2_5 0 25f
+cgateb_s2_5 enb_s2_5 0 25f
+cgate_s3_0 en_s3_0 0 25f
+cgateb_s3_0 enb_s3_0 0 25f
+cgate_s3_1 en_s3_1 0 25f
+cgateb_s3_1 enb_s3_1 0 25f
+cgate_s3_2 en_s3_2 0 25f
+cgateb_s3_2 enb_s3_2 0 25f
+cgate_s3_3 en_s3_3 0 25f
+cgateb_s3_3 enb_s3_3 0 25f
+cgate_s3_4 en_s3_4 0 25f
+cgateb_s3_4 enb_s3_4 0 25f
+cgate_s3_5 en_s3_5 0 25f
+cgateb_s3_5 enb_s3_5 0 25f
+cgate_d1   en_d1   0 25f
+cgateb_d1   enb_d1   0 25f
+cgate_d2   en_d2   0 25f
+cgateb_d2   enb_d2   0 25f
+cgate_d3   en_d3   0 25f
+cgateb_d3   enb_d3   0 25f
+cgate_r0   en_r0   0 25f
+cgateb_r0   enb_r0   0 25f
+cgate_r1   en_r1   0 25f
+cgateb_r1   enb_r1   0 25f
+cgate_r2   en_r2   0 25f
+cgateb_r2   enb_r2   0 25f
+cgate_r3   en_r3   0 25f
+cgateb_r3   enb_r3   0 25f
+cgate_r4   en_r4   0 25f
+cgateb_r4   enb_r4   0 25f
+cgate_r5   en_r5   0 25f
+cgateb_r5   enb_r5   0 25f
+cgate_cl0  en_cl0  0 25f
+cgateb_cl0  enb_cl0  0 25f
+cgate_cl1  en_cl1  0 25f
+cgateb_cl1  enb_cl1  0 25f
+cgate_cl2  en_cl2  0 25f
+cgateb_cl2  enb_cl2  0 25f
+cgate_cl3  en_cl3  0 25f
+cgateb_cl3  enb_cl3  0 25f
+cgate_cl4  en_cl4  0 25f
+cgateb_cl4  enb_cl4  0 25f
+cgate_cl5  en_cl5  0 25f
+cgateb_cl5  enb_cl5  0 25f
 
 * ----------------------------------------------------------------------------
 * RTL reference through d_cosim
 * ----------------------------------------------------------------------------
-areference_in [clk rst_n test_en test_sel1 test_sel0]
+areference_in [clks rst_n test_en test_sel1 test_sel0]
 + [clk_d rst_n_d test_en_d test_sel1_d test_sel0_d] reference_in
 
 areference [clk_d rst_n_d test_en_d test_sel1_d test_sel0_d]
@@ -133,7 +196,7 @@ areference [clk_d rst_n_d test_en_d test_sel1_d test_sel0_d]
 +  d1_d d2_d d3_d
 +  r0_d r1_d r2_d r3_d r4_d r5_d
 +  cl0_d cl1_d cl2_d cl3_d cl4_d cl5_d
-+  sample_d] reference
++  lr_d] reference
 
 areference_out [s1_0_d s1_1_d s1_2_d s1_3_d s1_4_d s1_5_d
 +  s2_0_d s2_1_d s2_2_d s2_3_d s2_4_d s2_5_d
@@ -141,14 +204,14 @@ areference_out [s1_0_d s1_1_d s1_2_d s1_3_d s1_4_d s1_5_d
 +  d1_d d2_d d3_d
 +  r0_d r1_d r2_d r3_d r4_d r5_d
 +  cl0_d cl1_d cl2_d cl3_d cl4_d cl5_d
-+  sample_d]
++  lr_d]
 + [ref_s1_0 ref_s1_1 ref_s1_2 ref_s1_3 ref_s1_4 ref_s1_5
 +  ref_s2_0 ref_s2_1 ref_s2_2 ref_s2_3 ref_s2_4 ref_s2_5
 +  ref_s3_0 ref_s3_1 ref_s3_2 ref_s3_3 ref_s3_4 ref_s3_5
 +  ref_d1 ref_d2 ref_d3
 +  ref_r0 ref_r1 ref_r2 ref_r3 ref_r4 ref_r5
 +  ref_cl0 ref_cl1 ref_cl2 ref_cl3 ref_cl4 ref_cl5
-+  ref_sample] reference_out
++  ref_lr] reference_out
 
 .model reference_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 .model reference d_cosim (simulation="ivlng" delay=350p
@@ -156,7 +219,7 @@ areference_out [s1_0_d s1_1_d s1_2_d s1_3_d s1_4_d s1_5_d
 .model reference_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 
 * ----------------------------------------------------------------------------
-* Comparison
+* Comparison with the RTL
 * ----------------------------------------------------------------------------
 * Outputs are compared from 3 ns after each clock edge to the next edge, after
 * both views have settled. Each differing output adds 1 V to v(mismatch).
@@ -170,15 +233,43 @@ bmismatch mismatch 0 v = 'v(settled) * (
 +    abs((v(d3) > v50) - (v(ref_d3) > v50)) + abs((v(r0) > v50) - (v(ref_r0) > v50)) + abs((v(r1) > v50) - (v(ref_r1) > v50)) + abs((v(r2) > v50) - (v(ref_r2) > v50)) +
 +    abs((v(r3) > v50) - (v(ref_r3) > v50)) + abs((v(r4) > v50) - (v(ref_r4) > v50)) + abs((v(r5) > v50) - (v(ref_r5) > v50)) + abs((v(cl0) > v50) - (v(ref_cl0) > v50)) +
 +    abs((v(cl1) > v50) - (v(ref_cl1) > v50)) + abs((v(cl2) > v50) - (v(ref_cl2) > v50)) + abs((v(cl3) > v50) - (v(ref_cl3) > v50)) + abs((v(cl4) > v50) - (v(ref_cl4) > v50)) +
-+    abs((v(cl5) > v50) - (v(ref_cl5) > v50)) + abs((v(sample) > v50) - (v(ref_sample) > v50)))'
++    abs((v(cl5) > v50) - (v(ref_cl5) > v50)) + abs((v(lr) > v50) - (v(ref_lr) > v50)))'
+
+* ----------------------------------------------------------------------------
+* Destinations and SAMPLE at the switches
+* ----------------------------------------------------------------------------
+* v(window) counts the windows of the switches from window 0, and v(phase)
+* runs from 0 to 1 across each. Every group must have exactly one destination
+* and no pair more than one group in the check slot from 0.6 to 0.8 of each
+* window, from the first edge on. SAMPLE must be low at 0.75 of windows 3k+1
+* and high at 0.25 of every window and at 0.75 of the others, from window -3
+* on. Each failure adds 1 V for exactly one slot of 0.2 windows, so the
+* integrals divided by the slot give failure counts.
+bwindow  window  0 v = 'floor((time - window0)/tclk)'
+bphase   phase   0 v = '(time - window0)/tclk - v(window)'
+bslot    slot    0 v = 'time > tfirst + tclk && v(phase) > 0.6 && v(phase) < 0.8'
+bdestination destination 0 v = 'v(slot) * (
++    abs((v(en_s1_0) > v50) + (v(en_s1_1) > v50) + (v(en_s1_2) > v50) + (v(en_s1_3) > v50) + (v(en_s1_4) > v50) + (v(en_s1_5) > v50) + (v(en_d1) > v50) - 1) +
++    abs((v(en_s2_0) > v50) + (v(en_s2_1) > v50) + (v(en_s2_2) > v50) + (v(en_s2_3) > v50) + (v(en_s2_4) > v50) + (v(en_s2_5) > v50) + (v(en_d2) > v50) - 1) +
++    abs((v(en_s3_0) > v50) + (v(en_s3_1) > v50) + (v(en_s3_2) > v50) + (v(en_s3_3) > v50) + (v(en_s3_4) > v50) + (v(en_s3_5) > v50) + (v(en_d3) > v50) - 1)
++  + ((v(en_s1_0) > v50) + (v(en_s2_0) > v50) + (v(en_s3_0) > v50) > 1) + ((v(en_s1_1) > v50) + (v(en_s2_1) > v50) + (v(en_s3_1) > v50) > 1) + ((v(en_s1_2) > v50) + (v(en_s2_2) > v50) + (v(en_s3_2) > v50) > 1) +
++    ((v(en_s1_3) > v50) + (v(en_s2_3) > v50) + (v(en_s3_3) > v50) > 1) + ((v(en_s1_4) > v50) + (v(en_s2_4) > v50) + (v(en_s3_4) > v50) > 1) + ((v(en_s1_5) > v50) + (v(en_s2_5) > v50) + (v(en_s3_5) > v50) > 1))'
+bexpect  expect  0 v = 'v(window) >= 0 && abs(v(window) - 3*floor(v(window)/3) - 1) < 0.5 && v(phase) > 0.5'
+bsampled sampled 0 v = 'time > window0 - 3*tclk && (abs(v(phase) - 0.25) < 0.1 || abs(v(phase) - 0.75) < 0.1)'
+bsamplefault samplefault 0 v = 'v(sampled) * abs((v(sample) < v50) - v(expect))'
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 .tran 0.2n {tstop}
-.meas tran mismatch_vs      integ v(mismatch)          from={release} to={tstop}
-.meas tran phase_mismatch_ns param='1e9*mismatch_vs'
-.meas tran logic_current    avg i(vlogic)              from={frame0} to={frame0 + 18*tclk}
-.meas tran sequencer_uw     param='-1e6*vdd*logic_current'
-.meas tran windows          param='floor((tstop - release)/tclk)'
+.meas tran mismatch_vs         integ v(mismatch)     from={release} to={tstop}
+.meas tran phase_mismatch_ns   param='1e9*mismatch_vs'
+.meas tran destination_vs      integ v(destination)  from=0 to={tstop}
+.meas tran destination_failures param='floor(destination_vs/(0.2*tclk) + 0.5)'
+.meas tran sample_vs           integ v(samplefault)  from=0 to={tstop}
+.meas tran sample_failures     param='floor(sample_vs/(0.2*tclk) + 0.5)'
+.meas tran sample_falls        param='floor((tstop - window0 - 1.5*tclk)/(3*tclk)) + 1'
+.meas tran windows             param='floor((tstop - window0)/tclk) + 4'
+.meas tran logic_current       avg i(vlogic)         from={frame0} to={frame0 + 18*tclk}
+.meas tran sequencer_uw        param='-1e6*vdd*logic_current'
 .end

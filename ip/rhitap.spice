@@ -25,15 +25,15 @@ XSEQ    VDD VSS CLKS RST_N TEST_EN TEST_SEL1 TEST_SEL0
 +       Q_S3_0 Q_S3_1 Q_S3_2 Q_S3_3 Q_S3_4 Q_S3_5
 +       Q_D1 Q_D2 Q_D3 Q_R0 Q_R1 Q_R2
 +       Q_R3 Q_R4 Q_R5 Q_CL0 Q_CL1 Q_CL2
-+       Q_CL3 Q_CL4 Q_CL5
-+       SAMPLE rhitap_sequencer
++       Q_CL3 Q_CL4 Q_CL5 Q_LR
++       rhitap_sequencer
 XDRIVER VDD VSS CLK CLKS
 +       Q_S1_0 Q_S1_1 Q_S1_2 Q_S1_3 Q_S1_4 Q_S1_5
 +       Q_S2_0 Q_S2_1 Q_S2_2 Q_S2_3 Q_S2_4 Q_S2_5
 +       Q_S3_0 Q_S3_1 Q_S3_2 Q_S3_3 Q_S3_4 Q_S3_5
 +       Q_D1 Q_D2 Q_D3 Q_R0 Q_R1 Q_R2
 +       Q_R3 Q_R4 Q_R5 Q_CL0 Q_CL1 Q_CL2
-+       Q_CL3 Q_CL4 Q_CL5
++       Q_CL3 Q_CL4 Q_CL5 Q_LR
 +       S1_0 S1_0B S1_1 S1_1B S1_2 S1_2B
 +       S1_3 S1_3B S1_4 S1_4B S1_5 S1_5B
 +       S2_0 S2_0B S2_1 S2_1B S2_2 S2_2B
@@ -45,7 +45,7 @@ XDRIVER VDD VSS CLK CLKS
 +       R3 R3B R4 R4B R5 R5B
 +       CL0 CL0B CL1 CL1B CL2 CL2B
 +       CL3 CL3B CL4 CL4B CL5 CL5B
-+       rhitap_driver
++       SAMPLE rhitap_driver
 
 * ----------------------------------------------------------------------------
 * Array
@@ -174,10 +174,12 @@ CWQ_CL2    Q_CL2    VSS  5f
 CWQ_CL3    Q_CL3    VSS  5f
 CWQ_CL4    Q_CL4    VSS  5f
 CWQ_CL5    Q_CL5    VSS  5f
-* Read bus into each buffer, and buffer to the ADC pin
+CWQ_LR     Q_LR     VSS  5f
+* Read bus into each buffer, buffer and SAMPLE to the ADC pins
 CWRDP    RDP      VSS  10f
 CWRDN    RDN      VSS  10f
 CWOUTP   OUTP     VSS  15f
 CWOUTN   OUTN     VSS  15f
+CWSAMPLE SAMPLE   VSS  15f
 
 .ends rhitap

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// rhitap_sequencer.sv -- window counter and switch phases
+// rhitap_sequencer.sv -- window counter and next-window phases
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -14,7 +14,7 @@ module rhitap_sequencer (
     output logic [3:1] dump,
     output logic [5:0] read,
     output logic [5:0] clear,
-    output logic       SAMPLE
+    output logic       last_read
 );
 
     localparam int WINDOWS = 18;
@@ -51,6 +51,10 @@ module rhitap_sequencer (
     // ------------------------------------------------------------------------
     // Window counter
     // ------------------------------------------------------------------------
+    // The counter runs one window ahead of the switches. Its window n is
+    // presented while the switches are in window n - 1, and the driver's
+    // flops take it at the edge that opens window n.
+    //
     // Nine-bit Johnson counter, 18 states. Any run of one to nine consecutive
     // windows is the AND of two of its bits, and only one bit moves per edge,
     // so every phase decoded that way is free of glitches. Reset parks it in
@@ -101,12 +105,12 @@ module rhitap_sequencer (
         else          mode <= mode_next;
 
     // ------------------------------------------------------------------------
-    // Group selects and SAMPLE
+    // Group selects and last read window
     // ------------------------------------------------------------------------
     // One registered select per group drives both its dump (inverted) and the
     // enable of its six steers, so a group is never steered and dumped at once.
     logic [3:1] select, select_next;
-    logic       sample_next;
+    logic       last_read_next;
 
     logic       test_mode;
     logic [1:0] test_group;
@@ -117,15 +121,18 @@ module rhitap_sequencer (
     assign select_next[2] = test_mode ? test_group == 2'd2 & third_next[1] : third_next[0] | third_next[1];
     assign select_next[3] = test_mode ? test_group == 2'd3 & third_next[2] : third_next[2];
 
-    assign sample_next = third_next[1];
+    // Marks the last window of every read, whatever the mode. The driver makes
+    // SAMPLE from it, because in test mode the other phases of the last two
+    // read windows can be equal.
+    assign last_read_next = third_next[1];
 
     always_ff @(posedge CLK or negedge running)
         if (!running) begin
-            select <= '0;
-            SAMPLE <= 1'b0;
+            select    <= '0;
+            last_read <= 1'b0;
         end else begin
-            select <= select_next;
-            SAMPLE <= sample_next;
+            select    <= select_next;
+            last_read <= last_read_next;
         end
 
     // ------------------------------------------------------------------------

@@ -8,7 +8,7 @@
 + D1 D2 D3
 + R0 R1 R2 R3 R4 R5
 + CL0 CL1 CL2 CL3 CL4 CL5
-+ SAMPLE
++ LR
 
 * ----------------------------------------------------------------------------
 * Input bridge, logic and output bridge
@@ -23,7 +23,7 @@ alogic [clk_d rst_n_d test_en_d test_sel1_d test_sel0_d]
 +  d1_d d2_d d3_d
 +  r0_d r1_d r2_d r3_d r4_d r5_d
 +  cl0_d cl1_d cl2_d cl3_d cl4_d cl5_d
-+  sample_d] sequencer_logic
++  lr_d] sequencer_logic
 
 aoutputs [s1_0_d s1_1_d s1_2_d s1_3_d s1_4_d s1_5_d
 +  s2_0_d s2_1_d s2_2_d s2_3_d s2_4_d s2_5_d
@@ -31,14 +31,14 @@ aoutputs [s1_0_d s1_1_d s1_2_d s1_3_d s1_4_d s1_5_d
 +  d1_d d2_d d3_d
 +  r0_d r1_d r2_d r3_d r4_d r5_d
 +  cl0_d cl1_d cl2_d cl3_d cl4_d cl5_d
-+  sample_d]
++  lr_d]
 + [S1_0 S1_1 S1_2 S1_3 S1_4 S1_5
 +  S2_0 S2_1 S2_2 S2_3 S2_4 S2_5
 +  S3_0 S3_1 S3_2 S3_3 S3_4 S3_5
 +  D1 D2 D3
 +  R0 R1 R2 R3 R4 R5
 +  CL0 CL1 CL2 CL3 CL4 CL5
-+  SAMPLE] sequencer_out
++  LR] sequencer_out
 
 * ----------------------------------------------------------------------------
 * Models

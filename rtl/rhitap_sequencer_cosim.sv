@@ -14,7 +14,7 @@ module rhitap_sequencer_cosim (
 
     logic [5:0] steer_g1, steer_g2, steer_g3, read, clear;
     logic [3:1] dump;
-    logic       SAMPLE;
+    logic       last_read;
 
     rhitap_sequencer sequencer (
         .CLK      (pins_in[4]),
@@ -32,6 +32,6 @@ module rhitap_sequencer_cosim (
         assign pins_rest[6 - k]   = clear[k];
     end
     assign pins_rest[15:13] = {dump[1], dump[2], dump[3]};
-    assign pins_rest[0]     = SAMPLE;
+    assign pins_rest[0]     = last_read;
 
 endmodule

@@ -24,7 +24,7 @@ PORTS = (
     + [(f"dump[{g}]", f"D{g}") for g in (1, 2, 3)]
     + [(f"read[{k}]", f"R{k}") for k in range(6)]
     + [(f"clear[{k}]", f"CL{k}") for k in range(6)]
-    + [("SAMPLE", "SAMPLE")]
+    + [("last_read", "LR")]
 )
 SUPPLIES  = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"0": "VSS", "1": "VDD"}

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# driver.py -- device sizes of the switch gate drivers
+# driver.py -- device sizes of the retiming flops and gate drivers
 # ----------------------------------------------------------------------------
-"""Prints the sizes of rhitap_driver with first-order edge and delay
-estimates at each corner, from the gm/ID tables in sizing/tables."""
+"""Prints the sizes of rhitap_driver with first-order edge estimates and the
+write margin of the flop keepers at each corner, from the gm/ID tables in
+sizing/tables. The gap pulses themselves are set by the driver bench."""
 
 import csv
 from pathlib import Path
@@ -14,27 +15,31 @@ TABLES  = Path(__file__).resolve().parent / "tables"
 CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 LENGTH  = 0.15
 
-# Array switch devices on one driver output, and the route to them
+# ----------------------------------------------------------------------------
+# Loads
+# ----------------------------------------------------------------------------
 SWITCH_WIDTH = 4.0
 SWITCHES     = 2
 WIRE_FF      = 20.0
+DUMP_GATE_FF = 44.0
+WIDE_WIRE_FF = 30.0
+WIDE_INPUTS  = 30
+CLOCK_WIRE_FF = 30.0
+FLOPS        = 34
 
-# Driver sizes in um (n, p)
-TAP_STRONG        = (0.7, 1.4)
-TAP_WEAK          = (0.42, 0.84)
-OUTPUT_NOR        = (1.5, 3.0)
-OUTPUT_NAND       = (1.5, 3.0)
-STEER_NAND        = (1.0, 1.0)
-GAP_NAND          = (4.0, 3.0)
-CLKS_INVERTER     = (3.0, 6.0)
-DELAY_STAGE       = (0.42, 0.84)
-DELAY_LOAD        = (1.0, 2.0)
-DELAY_LOAD_LENGTH = 0.5
-DELAY_STAGES      = 9
-
-GAPB_WIRE_FF = 30.0
-GAPB_INPUTS  = 21
-CLKS_LOAD_FF = 43.0 + 20.0
+# ----------------------------------------------------------------------------
+# Sizes in um (n, p)
+# ----------------------------------------------------------------------------
+GATED_NOR     = (1.0, 2.0)
+GATED_INV     = (1.0, 2.0)
+DUMP_NOR      = (2.0, 4.0)
+DUMP_INV      = (1.0, 2.0)
+WIDE_INV      = (4.0, 8.0)
+CLOCK_INV     = (2.0, 4.0)
+FLOP_PASS     = (0.42, 0.84)
+FLOP_INV      = (0.42, 0.84)
+KEEPER        = (0.42, 0.42)
+KEEPER_LENGTH = 2.0
 
 
 def table(device, corner):
@@ -60,6 +65,14 @@ def drive_per_um(data, vdd):
     return (full + at(data, LENGTH, 2, vdd / 2)) / 2
 
 
+def keeper_per_um(data, vdd, length=KEEPER_LENGTH):
+    """Drain current per um of a long keeper at VGS = vdd, scaled from the top
+    of the table by the square law, which overstates it."""
+    rows = data[np.isclose(data[:, 0], length)]
+    threshold = float(np.interp(1e-7, rows[:, 2], rows[:, 1]))
+    return at(data, length, 2, 1.2) * ((vdd - threshold) / (1.2 - threshold)) ** 2
+
+
 def gate_ff(data, width, length=LENGTH, vgs=0.9):
     return at(data, length, 5, vgs) * width
 
@@ -70,51 +83,47 @@ def edge_ps(load_ff, current_a, vdd):
 
 
 def main():
-    print(f"{'corner':<8}{'load N':>8}{'load P':>8}{'EN off':>8}{'ENB off':>8}{'EN on':>8}{'ENB on':>8}"
-          f"{'tap':>7}{'margin':>8}{'pulse':>7}{'GAPB':>7}{'CLKS':>7}")
-    print(f"{'':<8}{'fF':>8}{'fF':>8}{'ps':>8}{'ps':>8}{'ps':>8}{'ps':>8}{'ps':>7}{'ps':>8}{'ns':>7}{'ps':>7}{'ps':>7}")
+    print(f"{'corner':<8}{'EN off':>8}{'ENB off':>8}{'EN on':>8}{'ENB on':>8}{'dump on':>8}{'dump off':>9}"
+          f"{'WIDE':>7}{'clock':>7}{'write':>7}")
+    print(f"{'':<8}{'ps':>8}{'ps':>8}{'ps':>8}{'ps':>8}{'ps':>8}{'ps':>9}{'ps':>7}{'ps':>7}{'x':>7}")
     for corner, vdd in CORNERS.items():
         nfet, pfet = table("nfet_01v8", corner), table("pfet_01v8", corner)
         n_drive, p_drive = drive_per_um(nfet, vdd), drive_per_um(pfet, vdd)
 
-        # output loads
+        # switch lines
         load_n = SWITCHES * gate_ff(nfet, SWITCH_WIDTH) + WIRE_FF
         load_p = SWITCHES * gate_ff(pfet, SWITCH_WIDTH) + WIRE_FF
+        en_off = edge_ps(load_n, n_drive * GATED_NOR[0], vdd)
+        en_on = edge_ps(load_n, p_drive * GATED_NOR[1] / 2, vdd)
+        enb_off = edge_ps(load_p, p_drive * GATED_INV[1], vdd)
+        enb_on = edge_ps(load_p, n_drive * GATED_INV[0], vdd)
 
-        # off edges on one device, on edges through a stack of two
-        en_off = edge_ps(load_n, n_drive * OUTPUT_NOR[0], vdd)
-        enb_off = edge_ps(load_p, p_drive * OUTPUT_NAND[1], vdd)
-        en_on = edge_ps(load_n, p_drive * OUTPUT_NOR[1] / 2, vdd)
-        enb_on = edge_ps(load_p, n_drive * OUTPUT_NAND[0] / 2, vdd)
+        # dump ENB carries the dump gates and its route
+        dump_load = DUMP_GATE_FF + WIRE_FF
+        dump_on = edge_ps(dump_load, n_drive * DUMP_NOR[0], vdd)
+        dump_off = edge_ps(dump_load, p_drive * DUMP_NOR[1] / 2, vdd)
 
-        # tap inverter into the next tap and one output gate input
-        tap_load = gate_ff(nfet, TAP_WEAK[0]) + gate_ff(pfet, TAP_WEAK[1]) \
-            + gate_ff(nfet, OUTPUT_NOR[0]) + gate_ff(pfet, OUTPUT_NOR[1])
-        tap = edge_ps(tap_load, min(n_drive * TAP_STRONG[0], p_drive * TAP_STRONG[1]), vdd)
-        margin = 3 * tap + min(en_on, enb_on) - max(en_off, enb_off)
+        # WIDE into 30 NOR inputs, each flop clock into 34 pairs of pass gates
+        wide_load = WIDE_INPUTS * (gate_ff(nfet, GATED_NOR[0]) + gate_ff(pfet, GATED_NOR[1])) + WIDE_WIRE_FF
+        wide = edge_ps(wide_load, min(n_drive * WIDE_INV[0], p_drive * WIDE_INV[1]), vdd)
+        clock_load = FLOPS * (gate_ff(nfet, FLOP_PASS[0]) + gate_ff(pfet, FLOP_PASS[1])) + CLOCK_WIRE_FF
+        clock = edge_ps(clock_load, min(n_drive * CLOCK_INV[0], p_drive * CLOCK_INV[1]), vdd)
 
-        # gap delay line, each stage into the next and a load device pair
-        stage_load = gate_ff(nfet, DELAY_STAGE[0]) + gate_ff(pfet, DELAY_STAGE[1]) \
-            + gate_ff(nfet, DELAY_LOAD[0], DELAY_LOAD_LENGTH, 1.2) + gate_ff(pfet, DELAY_LOAD[1], DELAY_LOAD_LENGTH, 1.2)
-        stage = edge_ps(stage_load, min(n_drive * DELAY_STAGE[0], p_drive * DELAY_STAGE[1]), vdd)
-        gap = DELAY_STAGES * stage * 1e-3
+        # a pass gate writing over a keeper, both at full gate drive
+        keeper = max(keeper_per_um(nfet, vdd) * KEEPER[0], keeper_per_um(pfet, vdd) * KEEPER[1])
+        write = min(n_drive * FLOP_PASS[0], p_drive * FLOP_PASS[1]) / keeper
 
-        # GAPB into 21 driver inputs, CLKS into the sequencer's clock pins
-        gapb_load = GAPB_INPUTS * (gate_ff(nfet, STEER_NAND[0]) + gate_ff(pfet, STEER_NAND[1])) + GAPB_WIRE_FF
-        gapb = edge_ps(gapb_load, n_drive * GAP_NAND[0] / 2, vdd)
-        clks = edge_ps(CLKS_LOAD_FF, min(n_drive * CLKS_INVERTER[0], p_drive * CLKS_INVERTER[1]), vdd)
-
-        print(f"{corner:<8}{load_n:8.1f}{load_p:8.1f}{en_off:8.0f}{enb_off:8.0f}{en_on:8.0f}{enb_on:8.0f}"
-              f"{tap:7.0f}{margin:8.0f}{gap:7.2f}{gapb:7.0f}{clks:7.0f}")
+        print(f"{corner:<8}{en_off:8.0f}{enb_off:8.0f}{en_on:8.0f}{enb_on:8.0f}{dump_on:8.0f}{dump_off:9.0f}"
+              f"{wide:7.0f}{clock:7.0f}{write:7.1f}")
 
     print()
     print("Sizes, W/L in um (n, p):")
-    for name, size in [("output NOR (EN)", OUTPUT_NOR), ("output NAND (ENB)", OUTPUT_NAND),
-                       ("taps 1 and 4", TAP_STRONG), ("taps 2, 3 and 5", TAP_WEAK),
-                       ("steer gate NAND", STEER_NAND), ("gap NAND (GAPB)", GAP_NAND),
-                       ("CLKS inverter", CLKS_INVERTER), (f"gap delay, {DELAY_STAGES} stages", DELAY_STAGE)]:
+    for name, size in [("gated NOR (EN)", GATED_NOR), ("gated inverter (ENB)", GATED_INV),
+                       ("dump NOR (ENB)", DUMP_NOR), ("dump inverter (EN)", DUMP_INV),
+                       ("WIDE inverter", WIDE_INV), ("CKN and CKP inverters", CLOCK_INV),
+                       ("flop pass gates", FLOP_PASS), ("flop inverters", FLOP_INV)]:
         print(f"  {name:<24}{size[0]:5.2f}/{LENGTH} {size[1]:5.2f}/{LENGTH}")
-    print(f"  {'gap delay load':<24}{DELAY_LOAD[0]:5.2f}/{DELAY_LOAD_LENGTH} {DELAY_LOAD[1]:5.2f}/{DELAY_LOAD_LENGTH}")
+    print(f"  {'flop keepers':<24}{KEEPER[0]:5.2f}/{KEEPER_LENGTH} {KEEPER[1]:5.2f}/{KEEPER_LENGTH}")
 
 
 if __name__ == "__main__":

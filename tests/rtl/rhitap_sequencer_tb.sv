@@ -17,18 +17,18 @@ module rhitap_sequencer_tb;
     logic [1:0] TEST_SEL = 2'bxx;
     logic [5:0] steer_g1, steer_g2, steer_g3, read, clear;
     logic [3:1] dump;
-    logic       SAMPLE;
+    logic       last_read;
 
     rhitap_sequencer dut (.*);
 
     always #(PERIOD / 2) CLK = ~CLK;
 
-    wire [33:0] outputs = {steer_g1, steer_g2, steer_g3, dump, read, clear, SAMPLE};
+    wire [33:0] outputs = {steer_g1, steer_g2, steer_g3, dump, read, clear, last_read};
 
     // ------------------------------------------------------------------------
     // Schedule of windows 0 to 5
     // ------------------------------------------------------------------------
-    // Pair and tap position of each group, the pair read and SAMPLE. Windows
+    // Pair and tap position of each group, the pair read and last_read. Windows
     // 6 to 11 add 2 to every pair, windows 12 to 17 add 4, modulo 6.
     int table_pair[3][6]     = '{'{0, 5, IDLE, 1, 0, IDLE},
                                  '{5, 0, IDLE, 0, 1, IDLE},
@@ -37,7 +37,7 @@ module rhitap_sequencer_tb;
                                  '{3, 1, IDLE, 3, 1, IDLE},
                                  '{IDLE, IDLE, 2, IDLE, IDLE, 2}};
     int table_read[6]        = '{4, 4, 5, 5, 5, 0};
-    int table_sample[6]      = '{0, 1, 0, 0, 1, 0};
+    int table_last_read[6]   = '{0, 1, 0, 0, 1, 0};
 
     function automatic int rotate(int pair, int window);
         return pair == IDLE ? IDLE : (pair + 2 * (window / 6)) % 6;
@@ -145,8 +145,8 @@ module rhitap_sequencer_tb;
             if (clear[k] !== cleared)
                 fail($sformatf("clear of pair %0d is %b", k, clear[k]));
         end
-        if (SAMPLE !== table_sample[column])
-            fail($sformatf("SAMPLE is %b", SAMPLE));
+        if (last_read !== table_last_read[column])
+            fail($sformatf("last_read is %b", last_read));
 
         // in test mode a group is steered only into a pair that holds VREF
         for (int g = 0; g < 3; g++)
