@@ -261,7 +261,8 @@ bsamplefault samplefault 0 v = 'v(sampled) * abs((v(sample) < v50) - v(expect))'
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.tran 0.2n {tstop}
+.option klu
+.tran 0.5n {tstop}
 .meas tran mismatch_vs         integ v(mismatch)     from={release} to={tstop}
 .meas tran phase_mismatch_ns   param='1e9*mismatch_vs'
 .meas tran destination_vs      integ v(destination)  from=0 to={tstop}

@@ -40,7 +40,8 @@ xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 * ----------------------------------------------------------------------------
 * Static master-slave with transmission gates and weak keepers, 12 devices.
 * It takes D at the rising edge of CKP, or of CKN with the clocks swapped. The
-* keepers are 1 um long so that a minimum gate writes over them at ss_cold.
+* keepers are 2 um long, because with 1 um the pass gate could not write over
+* them at ss_cold. The pass PMOS are twice the NMOS for the same reason.
 .subckt rhitap_driver_flop D Q QB CKP CKN VDD VSS
 * master, open while CKP is low
 xmtn D    CKN  m    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -65,7 +66,7 @@ xskn QB   Q    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218
 * turn it off.
 .subckt rhitap_driver_gated PHASE WIDE CKP CKN EN ENB VDD VSS
 xflop PHASE q   qb  CKP CKN VDD VSS rhitap_driver_flop
-xen   qb   WIDE EN  VDD VSS         rhitap_driver_nor wn=1 wp=2
+xen   qb   WIDE EN  VDD VSS         rhitap_driver_nor wn=1 wp=2   $ two switch gates and 20 fF of route
 xenb  EN   ENB      VDD VSS         rhitap_driver_inv wn=1 wp=2
 .ends rhitap_driver_gated
 
@@ -109,15 +110,14 @@ xen   ENB  EN       VDD VSS         rhitap_driver_inv wn=1 wp=2
 * clock, so the sequencer's outputs can't change before the masters close.
 xclkin  CLK    clk_b  VDD VSS          rhitap_driver_inv  wn=1    wp=2
 xck     clk_b  CK     VDD VSS          rhitap_driver_inv  wn=2    wp=4
-xlate1  CK     late_b VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.5
+xlate1  CK     late_b VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.5   $ flops move 0.1 ns after DUMP at ff_hot
 xlate2  late_b late   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
-* 34 flops load each phase with 68 gates, about 70 fF, and their route
-xckn    late   CKN    VDD VSS          rhitap_driver_inv  wn=2    wp=4
+xckn    late   CKN    VDD VSS          rhitap_driver_inv  wn=2    wp=4            $ 68 pass gates, about 50 fF, and route
 xckp    CKN    CKP    VDD VSS          rhitap_driver_inv  wn=2    wp=4
+xclks   CKN    CLKS   VDD VSS          rhitap_driver_inv  wn=3    wp=6            $ 24 sequencer flop clock pins and route
+* estimated wire loads, flop clocks across 34 drivers
 cwckn   CKN    VSS    30f
 cwckp   CKP    VSS    30f
-* estimated wire loads, flop clocks across 34 drivers
-xclks   CKN    CLKS   VDD VSS          rhitap_driver_inv  wn=3    wp=6
 
 * ----------------------------------------------------------------------------
 * Gap pulses
@@ -125,25 +125,27 @@ xclks   CKN    CLKS   VDD VSS          rhitap_driver_inv  wn=3    wp=6
 * One delay line gives both pulses. WIDE runs from CK to tap 13 and holds
 * every steer, read and clear switch open. DUMP runs from tap 3 to tap 12 and
 * closes every dump switch inside it. The three stages at its start cover the
-* extra inverter between EN and ENB of a steer switch. Taps 6 and 9 are short
-* stages that trim DUMP to 0.55 ns at ff_hot, and tap 13 is a long one.
+* extra inverter between EN and ENB of a steer switch, and tap 2 is longer so
+* that they cover it at ff_cold. Tap 6 is a short stage that trims DUMP to
+* just over 0.5 ns at ff_cold. Tap 13 is a long stage that keeps WIDE at least
+* 0.15 ns past DUMP at ff_hot.
 xtap1   CK     tap1   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
-xtap2   tap1   tap2   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
+xtap2   tap1   tap2   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.45
 xtap3   tap2   tap3   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
 xtap4   tap3   tap4   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
 xtap5   tap4   tap5   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
 xtap6   tap5   tap6   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.15
 xtap7   tap6   tap7   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
 xtap8   tap7   tap8   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
-xtap9   tap8   tap9   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.15
+xtap9   tap8   tap9   VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
 xtap10  tap9   tap10  VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
 xtap11  tap10  tap11  VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
 xtap12  tap11  tap12  VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35
 xtap13  tap12  tap13  VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.5
 
 xwideb  CK     tap13  WIDE_B VDD VSS   rhitap_driver_nand wn=2    wp=2
-xwide   WIDE_B WIDE   VDD VSS          rhitap_driver_inv  wn=4    wp=8
-xdump   tap3   tap12  DUMP   VDD VSS   rhitap_driver_nor  wn=1    wp=3
+xwide   WIDE_B WIDE   VDD VSS          rhitap_driver_inv  wn=4    wp=8            $ 30 NOR inputs, about 110 fF, and route
+xdump   tap3   tap12  DUMP   VDD VSS   rhitap_driver_nor  wn=1    wp=3            $ 3 NOR inputs and route
 * estimated wire loads, WIDE past 30 drivers and DUMP past 3
 cwwide  WIDE   VSS    30f
 cwdump  DUMP   VSS    10f
@@ -157,7 +159,7 @@ xlr     LR     lr_q   lr_qb CKP CKN VDD VSS  rhitap_driver_flop
 xfall   lr_q   f_q    f_qb  CKN CKP VDD VSS  rhitap_driver_flop
 xsample lr_q   f_q    sample_b VDD VSS       rhitap_driver_nand wn=1 wp=1
 xsbuf1  sample_b sample_c VDD VSS            rhitap_driver_inv  wn=1 wp=2
-xsbuf2  sample_c SAMPLE   VDD VSS            rhitap_driver_inv  wn=2 wp=4
+xsbuf2  sample_c SAMPLE   VDD VSS            rhitap_driver_inv  wn=2 wp=4     $ ADC strobe pin and route, about 40 fF
 
 * ----------------------------------------------------------------------------
 * Switch drivers
