@@ -165,6 +165,8 @@ cwire_clks clks 0 20f
 * ----------------------------------------------------------------------------
 .meas tran clk1        when v(clk)=v50                 rise=1 td={edge1 - 1n}
 .meas tran ck1         when v(xdut.ck)=v50             rise=1 td={edge1 - 1n}
+.meas tran clks1       when v(clks)=v50                rise=1 td={edge1 - 1n}
+.meas tran ckp1        when v(xdut.ckp)=v50            rise=1 td={edge1 - 1n}
 .meas tran wide_on1    when v(xdut.wide)=v50           rise=1 td={edge1 - 1n}
 .meas tran wide_off1   when v(xdut.wide)=v50           fall=1 td={edge1 - 1n}
 .meas tran dump_on1    when v(xdut.dump)=v50           rise=1 td={edge1 - 1n}
@@ -293,6 +295,8 @@ cwire_clks clks 0 20f
 .meas tran bbm_read_clear_ns param='1e9*(min(cl4_on_n, cl4_on_p) - max(r4_off_n, r4_off_p))'
 
 .meas tran clk_to_ck_ns     param='1e9*(ck1 - clk1)'
+.meas tran clk_to_ckp_ns    param='1e9*(ckp1 - clk1)'
+.meas tran clk_to_clks_ns   param='1e9*(clks1 - clk1)'
 .meas tran clk_to_wide_ns   param='1e9*(wide_on1 - clk1)'
 .meas tran clk_to_dump_ns   param='1e9*(dump_on2 - clk2)'
 .meas tran clk_to_phase_ns  param='1e9*(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)) - clk1)'
