@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rhitap.toml
 
-.PHONY: all test typical signoff convergence crossed tables clean
+.PHONY: all test typical signoff convergence crossed tables layout layout-png clean
 
 all: sequencer
 
@@ -56,5 +56,16 @@ crossed: all
 tables:
 	$(PYTHON) sizing/gmid.py
 
+# ----------------------------------------------------------------------------
+# Array layout and its picture
+# ----------------------------------------------------------------------------
+# Always redrawn (about a second), so a patched script never meets a stale GDS.
+layout:
+	$(PYTHON) layout/rhitap_array.py build/layout/rhitap_array.gds
+
+layout-png: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/rhitap_array.gds \
+	    -rd png=doc/rhitap_array_layout.png
+
 clean:
-	rm -rf build/rtl build/synth build/signoff
+	rm -rf build/rtl build/synth build/signoff build/layout

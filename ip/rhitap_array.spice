@@ -198,32 +198,4 @@ XC4N   CAP4N  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
 XC5P   CAP5P  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
 XC5N   CAP5N  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* Group node route past six capacitor pairs, about 200 um of met2, equal for
-* the three groups.
-CWG1P  G1P  VSS  15f
-CWG1N  G1N  VSS  15f
-CWG2P  G2P  VSS  15f
-CWG2N  G2N  VSS  15f
-CWG3P  G3P  VSS  15f
-CWG3N  G3N  VSS  15f
-* Read bus along six pairs to the buffer input
-CWRDP  RDP  VSS  20f
-CWRDN  RDN  VSS  20f
-* Top plate to its five switches
-CWC0P  CAP0P  VSS  3f
-CWC0N  CAP0N  VSS  3f
-CWC1P  CAP1P  VSS  3f
-CWC1N  CAP1N  VSS  3f
-CWC2P  CAP2P  VSS  3f
-CWC2N  CAP2N  VSS  3f
-CWC3P  CAP3P  VSS  3f
-CWC3N  CAP3N  VSS  3f
-CWC4P  CAP4P  VSS  3f
-CWC4N  CAP4N  VSS  3f
-CWC5P  CAP5P  VSS  3f
-CWC5N  CAP5N  VSS  3f
-
 .ends rhitap_array
