@@ -610,10 +610,12 @@ def capacitors(top):
         for y in (CAPS_Y, CAPS_N_Y):
             rect(top, CAPM, x0 + 3.0, y, x0 + 3.0 + CAP_SIDE, y + CAP_SIDE)
 
-        # P top plate, straight up from its strip
-        via(top, x0 + 7.0, NP_TOP + 0.9, 1, 4)
-        wire(top, MET4, x0 + 7.0, NP_TOP + 0.9, x0 + 7.0, CAPS_Y + 3.5, 0.6)
-        plate(top, x0 + 4.0, CAPS_Y + 0.5)
+        # P top plate, up the gap to the top of its capacitor. The route runs on
+        # almost to the N tap, so both sides see the same length of VSS sheet.
+        via(top, x0 + 37.0, NP_TOP + 0.9, 1, 4)
+        wire(top, MET4, x0 + 37.0, NP_TOP + 0.9, x0 + 37.0, CAPS_N_Y + 2.0, 0.6)
+        wire(top, MET4, x0 + 37.0, CAPS_Y + CAP_SIDE - 3.5, x0 + 33.0, CAPS_Y + CAP_SIDE - 3.5, 0.6)
+        plate(top, x0 + 27.5, CAPS_Y + CAP_SIDE - 6.5)
 
         # N top plate, up the gap beside the P capacitor
         via(top, x0 + 40.6, PN_TOP + 0.9, 1, 4)
@@ -621,8 +623,9 @@ def capacitors(top):
         wire(top, MET4, x0 + 40.6, CAPS_N_Y + 3.5, x0 + 33.0, CAPS_N_Y + 3.5, 0.6)
         plate(top, x0 + 27.5, CAPS_N_Y + 0.5)
 
-    # Bottom plates in one met3 sheet on VSS
-    rect(top, MET3, -7.0, CAPS_Y - 0.3, 5 * COLUMN_W + 3.0 + CAP_SIDE + 0.3, CAPS_N_Y + CAP_SIDE + 0.3)
+    # Bottom plates in one met3 sheet on VSS. It reaches under the last N riser
+    # too, so every top-plate route sees the same plate.
+    rect(top, MET3, -7.0, CAPS_Y - 0.3, 6 * COLUMN_W, CAPS_N_Y + CAP_SIDE + 0.3)
     rect(top, MET3, -7.0, ROW_BUS["VSS"] - 0.5, -5.0, CAPS_Y)
 
 
