@@ -392,8 +392,8 @@ ORDER = [("XG3A", 3), ("XG3B", 3), ("XG3C", 3), ("XG2A", 2), ("XG2B", 2), ("XG1A
          ("XG1B", 1), ("XG2C", 2), ("XG2D", 2), ("XG3D", 3), ("XG3E", 3), ("XG3F", 3)]
 # Group that the idle output devices of each G3 cell pad, by slot
 PADDING = {1: 1, 2: 1, 3: 2, 10: 2, 11: 1, 12: 1}
-# Bottom to top. The lower VREF line guards G1P, so every group line has two
-# neighbours at the same pitch.
+# Bottom to top. The lower VREF line guards the lowest group line, so every
+# group line has two neighbours at the same pitch.
 CHANNEL = ["VREF_GUARD", "G2P", "G2N", "G1P", "G1N", "G3P", "G3N", "RDP", "RDN", "VREF"]
 CHANNEL_PITCH = 3.0
 CHANNEL_Y = RES_Y + PIECE + 5.0
@@ -468,6 +468,8 @@ def gm_row(top):
         # The risers cross the channel in met4, clear of the switch lines in
         # met2. Each runs past its own line to the top group line, so that every
         # riser is as long as the others whatever its group.
+        # The idle-device risers start at 62.5 um, which trims their load to
+        # that of a cell output within about 1 fF in the extraction.
         for x, net in risers:
             start = 54.85 if x in (6.8, 11.2) else 62.5
             wire(top, MET2, x0 + x, start, x0 + x, CHANNEL_Y - 1.5, 0.3)
