@@ -530,7 +530,7 @@ def tgate(top, x, kind, side, node):
         via(top, line, y, 1, 2)
         ys.append(y)
     low = GROUP_LOW if node[0] == "G" else channel_y(node)
-    high = max(ys) if side == "N" else NN_BOT + nmos.finger + 0.47
+    high = max(ys)
     wire(top, MET2, line, low, line, high, 0.3)
     via(top, line, channel_y(node), 2, 3)
     return n, p
