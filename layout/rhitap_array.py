@@ -287,20 +287,26 @@ CELL_W      = 18.0     # gm cell pitch
 RES_Y       = 6.0      # bottom of the resistor bodies
 PIECE       = RES_L / 2
 
+# The devices of a cell sit LIFT above its resistor heads, so that the outputs
+# come close to the channel. Bus heights are given from the device origin.
+LIFT = 36.0
+
 # Horizontal met3 buses of the gm row
-ROW_BUS = {"VSS": 1.0, "VBN": 3.585, "INN": 49.9, "INP": 50.82, "VCAS": 54.42,
+ROW_BUS = {"VSS": 1.0 - LIFT, "VBN": 3.585, "INN": 49.9, "INP": 50.82, "VCAS": 54.42,
            "VBPC": 55.28, "VBP": 60.18, "VDD": 65.5, "VSS_TOP": 78.45}
 
 
 # A padded cell also holds one set of idle output devices for G1 or G2
 def gm_unit(name, padded):
-    cell = gdstk.Cell(name)
+    unit = gdstk.Cell(name)
+    cell = gdstk.Cell(name + "_devices")
+    unit.add(gdstk.Reference(cell, (0, LIFT)))
     left, right = 1.5, CELL_W - 1.5
 
     # Degeneration resistor, two pieces joined at the top
-    top_a, bottom_a = res_high_po(cell, left, RES_Y, RES_W, PIECE)
-    top_b, bottom_b = res_high_po(cell, right, RES_Y, RES_W, PIECE)
-    wire(cell, MET1, left, top_a, right, top_b, 1.0)
+    top_a, bottom_a = res_high_po(unit, left, RES_Y, RES_W, PIECE)
+    top_b, bottom_b = res_high_po(unit, right, RES_Y, RES_W, PIECE)
+    wire(unit, MET1, left, top_a, right, top_b, 1.0)
 
     # Tail sources
     tail = mos("nfet_01v8", 7.2, 4, 9)
@@ -312,9 +318,10 @@ def gm_unit(name, padded):
     for gate in (m5.gate, m6.gate):
         via(cell, gate[0], gate[1], 1, 3)
 
-    # Source nodes to the resistor ends
-    wire(cell, MET1, left, bottom_a, m5.drain[0][0], bottom_a, 0.3)
-    wire(cell, MET1, right, bottom_b, m6.drain[0][0], bottom_b, 0.3)
+    # Source nodes down to the resistor ends
+    for head_x, head_y, x in ((left, bottom_a, m5.drain[0][0]), (right, bottom_b, m6.drain[0][0])):
+        wire(unit, MET1, head_x, head_y, x, head_y, 0.3)
+        wire(unit, MET1, x, head_y, x, head_y + LIFT, 0.3)
 
     # Input pair
     pair = mos("nfet_01v8_lvt", 11, 1, 2)
@@ -381,7 +388,7 @@ def gm_unit(name, padded):
         via(cell, 9.0, ROW_BUS["VSS_TOP"], 1, 3)
 
     rect(cell, NWELL, 3.2, 55.42, 14.8, well_top)
-    return cell
+    return unit
 
 
 # ----------------------------------------------------------------------------
@@ -413,28 +420,30 @@ def dummy_unit():
     cell = gdstk.Cell("rhitap_dummy_unit")
     for x in (1.5, CELL_W - 1.5):
         top, bottom = res_high_po(cell, x, RES_Y, RES_W, PIECE)
-        wire(cell, MET1, x, bottom, x, ROW_BUS["VSS"], 0.4)
-        via(cell, x, ROW_BUS["VSS"], 1, 3)
+        wire(cell, MET1, x, bottom, x, ROW_BUS["VSS"] + LIFT, 0.4)
+        via(cell, x, ROW_BUS["VSS"] + LIFT, 1, 3)
     wire(cell, MET1, 1.5, top, CELL_W - 1.5, top, 1.0)
     return cell
 
 
 def bias_unit():
-    cell = gdstk.Cell("rhitap_bias_unit")
+    unit = gdstk.Cell("rhitap_bias_unit")
+    cell = gdstk.Cell("rhitap_bias_unit_devices")
+    unit.add(gdstk.Reference(cell, (0, LIFT)))
     left, right = 1.5, CELL_W - 1.5
     length = BIAS_RES_L / 2
     bottom_y = RES_Y + PIECE - length
-    top_a, bottom_a = res_high_po(cell, left, bottom_y, RES_W, length)
-    top_b, bottom_b = res_high_po(cell, right, bottom_y, RES_W, length)
-    wire(cell, MET1, left, bottom_a, right, bottom_b, 1.0)
+    top_a, bottom_a = res_high_po(unit, left, bottom_y, RES_W, length)
+    top_b, bottom_b = res_high_po(unit, right, bottom_y, RES_W, length)
+    wire(unit, MET1, left, bottom_a, right, bottom_b, 1.0)
 
     # Top of the left piece to VREF, right piece to VCAS
-    via(cell, left, top_a, 1, 2)
-    wire(cell, MET2, left, top_a, left, channel_y("VREF_GUARD"), 0.3)
-    via(cell, left, channel_y("VREF_GUARD"), 2, 3)
-    via(cell, right, top_b, 1, 2)
-    wire(cell, MET2, right, top_b, right, ROW_BUS["VCAS"], 0.3)
-    via(cell, right, ROW_BUS["VCAS"], 2, 3)
+    via(unit, left, top_a, 1, 2)
+    wire(unit, MET2, left, top_a, left, channel_y("VREF_GUARD"), 0.3)
+    via(unit, left, channel_y("VREF_GUARD"), 2, 3)
+    via(unit, right, top_b, 1, 2)
+    wire(unit, MET2, right, top_b, right, ROW_BUS["VCAS"] + LIFT, 0.3)
+    via(unit, right, ROW_BUS["VCAS"] + LIFT, 2, 3)
 
     upper = Placed(cell, mos("pfet_01v8", 8, 2, 2), 3.5, 64.5, "MX")
     lower = Placed(cell, mos("pfet_01v8", 3, 0.5, 1), 5.9, 58.6, "MX")
@@ -447,7 +456,7 @@ def bias_unit():
     rect(cell, MET1, 3.53, 64.82, 8.34, 65.89)
     via(cell, 9.0, ROW_BUS["VDD"], 1, 3)
     rect(cell, NWELL, 3.2, 55.42, 14.8, 66.4)
-    return cell
+    return unit
 
 
 def gm_row(top):
@@ -468,10 +477,10 @@ def gm_row(top):
         # The risers cross the channel in met4, clear of the switch lines in
         # met2. Each runs past its own line to the top group line, so that every
         # riser is as long as the others whatever its group.
-        # The idle-device risers start at 62.5 um, which trims their load to
-        # that of a cell output within about 1 fF in the extraction.
+        # The idle-device risers start 62.5 um above the device origin, which
+        # trims their load to that of a cell output within about 1 fF.
         for x, net in risers:
-            start = 54.85 if x in (6.8, 11.2) else 62.5
+            start = LIFT + (54.85 if x in (6.8, 11.2) else 62.5)
             wire(top, MET2, x0 + x, start, x0 + x, CHANNEL_Y - 1.5, 0.3)
             via(top, x0 + x, CHANNEL_Y - 1.5, 2, 4)
             wire(top, MET4, x0 + x, CHANNEL_Y - 1.5, x0 + x, GROUP_HIGH, 0.5)
@@ -480,9 +489,9 @@ def gm_row(top):
     for net, y in ROW_BUS.items():
         wide = net in ("VSS", "VDD", "VSS_TOP")
         start = -7.0 if net.startswith("VSS") else 0.0
-        wire(top, MET3, start, y, ROW_END, y, 1.0 if wide else 0.5)
+        wire(top, MET3, start, y + LIFT, ROW_END, y + LIFT, 1.0 if wide else 0.5)
         if net != "VCAS":
-            label(top, MET3, "VSS" if net == "VSS_TOP" else net, 0.5, y)
+            label(top, MET3, "VSS" if net == "VSS_TOP" else net, 0.5, y + LIFT)
 
 
 # ----------------------------------------------------------------------------
@@ -628,7 +637,7 @@ def capacitors(top):
     # Bottom plates in one met3 sheet on VSS. It reaches under the last N riser
     # too, so every top-plate route sees the same plate.
     rect(top, MET3, -7.0, CAPS_Y - 0.3, 6 * COLUMN_W, CAPS_N_Y + CAP_SIDE + 0.3)
-    rect(top, MET3, -7.0, ROW_BUS["VSS"] - 0.5, -5.0, CAPS_Y)
+    rect(top, MET3, -7.0, ROW_BUS["VSS"] + LIFT - 0.5, -5.0, CAPS_Y)
 
 
 # ----------------------------------------------------------------------------
