@@ -412,9 +412,6 @@ def channel_y(net):
     return CHANNEL_Y + CHANNEL.index(net) * CHANNEL_PITCH
 
 
-GROUP_LOW = CHANNEL_Y + 1 * CHANNEL_PITCH
-GROUP_HIGH = CHANNEL_Y + 6 * CHANNEL_PITCH
-
 
 def dummy_unit():
     cell = gdstk.Cell("rhitap_dummy_unit")
@@ -475,15 +472,16 @@ def gm_row(top):
         if slot in PADDING:
             risers += [(4.0, f"G{PADDING[slot]}N"), (14.0, f"G{PADDING[slot]}P")]
         # The risers cross the channel in met4, clear of the switch lines in
-        # met2. Each runs past its own line to the top group line, so that every
-        # riser is as long as the others whatever its group.
+        # met2. A group line higher in the channel gets longer risers and
+        # shorter switch lines, and in this order of lines the two balance
+        # within 1 fF.
         # The idle-device risers start 62.5 um above the device origin, which
         # trims their load to that of a cell output within about 1 fF.
         for x, net in risers:
             start = LIFT + (54.85 if x in (6.8, 11.2) else 62.5)
             wire(top, MET2, x0 + x, start, x0 + x, CHANNEL_Y - 1.5, 0.3)
             via(top, x0 + x, CHANNEL_Y - 1.5, 2, 4)
-            wire(top, MET4, x0 + x, CHANNEL_Y - 1.5, x0 + x, GROUP_HIGH, 0.5)
+            wire(top, MET4, x0 + x, CHANNEL_Y - 1.5, x0 + x, channel_y(net), 0.5)
             via(top, x0 + x, channel_y(net), 3, 4)
 
     for net, y in ROW_BUS.items():
@@ -538,9 +536,7 @@ def tgate(top, x, kind, side, node):
         wire(top, MET1, min(device.source[0][0], device.source[1][0]), y, line, y, 0.3)
         via(top, line, y, 1, 2)
         ys.append(y)
-    low = GROUP_LOW if node[0] == "G" else channel_y(node)
-    high = max(ys)
-    wire(top, MET2, line, low, line, high, 0.3)
+    wire(top, MET2, line, channel_y(node), line, max(ys), 0.3)
     via(top, line, channel_y(node), 2, 3)
     return n, p
 
