@@ -7,7 +7,7 @@ CONFIG  := signoff/rhitap.toml
 
 .PHONY: all test typical signoff convergence crossed tables layout layout-png clean
 
-all: sequencer
+all: sequencer layout
 
 include rtl/build.mk
 

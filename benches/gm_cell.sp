@@ -43,7 +43,7 @@ xcas3   vcas    vref    vss     sky130_fd_pr__res_high_po w=1 l=260
 
 * Matching resistor to read R at the corner
 vrtest  rt      0       0.1
-xrtest  rt      0       vss     sky130_fd_pr__res_high_po w=1 l=221
+xrtest  rt      0       vss     sky130_fd_pr__res_high_po w=1 l=162
 
 .control
 set num_threads=1

@@ -280,12 +280,14 @@ def res_high_po(cell, x, y, width, length):
 # Array dimensions
 # ----------------------------------------------------------------------------
 RES_W       = 1.0      # res_high_po width of a cell, um
-RES_L       = 221.0    # res_high_po length of a cell, two pieces in series
+RES_L       = 162.0    # res_high_po length of a cell, two pieces in series
 BIAS_RES_L  = 260.0    # cascode-gate resistor, two pieces in series
 CAP_SIDE    = 31.47    # cap_mim_m3_1 side, 2.00 pF
 CELL_W      = 18.0     # gm cell pitch
-RES_Y       = 6.0      # bottom of the resistor bodies
+RES_TOP     = 116.5    # top of the resistor bodies, just under the channel
 PIECE       = RES_L / 2
+RES_Y       = RES_TOP - PIECE
+TAIL_DRAIN  = 5.0      # tail drain bars, in device coordinates
 
 # The devices of a cell sit LIFT above its resistor heads, so that the outputs
 # come close to the channel. Bus heights are given from the device origin.
@@ -321,14 +323,14 @@ def gm_unit(name, padded):
     # Source nodes down to the resistor ends
     for head_x, head_y, x in ((left, bottom_a, m5.drain[0][0]), (right, bottom_b, m6.drain[0][0])):
         wire(unit, MET1, head_x, head_y, x, head_y, 0.3)
-        wire(unit, MET1, x, head_y, x, head_y + LIFT, 0.3)
+        wire(unit, MET1, x, head_y, x, TAIL_DRAIN + LIFT, 0.3)
 
     # Input pair
     pair = mos("nfet_01v8_lvt", 11, 1, 2)
     m1 = Placed(cell, pair, 5.5, 45.0, "R0")
     m2 = Placed(cell, pair, 12.5, 45.0, "MY")
-    wire(cell, MET1, m5.drain[0][0], bottom_a, m5.drain[0][0], m1.source[0][1], 0.3)
-    wire(cell, MET1, m6.drain[0][0], bottom_b, m6.drain[0][0], m2.source[0][1], 0.3)
+    wire(cell, MET1, m5.drain[0][0], TAIL_DRAIN, m5.drain[0][0], m1.source[0][1], 0.3)
+    wire(cell, MET1, m6.drain[0][0], TAIL_DRAIN, m6.drain[0][0], m2.source[0][1], 0.3)
     tap(cell, 8.855, 45.5, 9.145, 50.0, PSDM)
     wire(cell, MET1, 9.0, 42.6, 9.0, 45.6, 0.3)
     via(cell, m1.gate[0], m1.gate[1], 1, 3)
@@ -403,7 +405,7 @@ PADDING = {1: 1, 2: 1, 3: 2, 10: 2, 11: 1, 12: 1}
 # group line has two neighbours at the same pitch.
 CHANNEL = ["VREF_GUARD", "G2P", "G2N", "G1P", "G1N", "G3P", "G3N", "RDP", "RDN", "VREF"]
 CHANNEL_PITCH = 3.0
-CHANNEL_Y = RES_Y + PIECE + 5.0
+CHANNEL_Y = RES_TOP + 5.0
 ROW_END = 15 * CELL_W
 BAND_END = 6 * 42.0 + 3 * 8.4
 
@@ -429,7 +431,7 @@ def bias_unit():
     unit.add(gdstk.Reference(cell, (0, LIFT)))
     left, right = 1.5, CELL_W - 1.5
     length = BIAS_RES_L / 2
-    bottom_y = RES_Y + PIECE - length
+    bottom_y = RES_TOP - length
     top_a, bottom_a = res_high_po(unit, left, bottom_y, RES_W, length)
     top_b, bottom_b = res_high_po(unit, right, bottom_y, RES_W, length)
     wire(unit, MET1, left, bottom_a, right, bottom_b, 1.0)

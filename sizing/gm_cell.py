@@ -28,7 +28,7 @@ REF_FINGERS   = 25
 # ----------------------------------------------------------------------------
 # Chosen sizes (um)
 # ----------------------------------------------------------------------------
-RES_LENGTH   = 221
+RES_LENGTH   = 162
 INPUT        = dict(device="nfet_01v8_lvt", w=11, l=1, nf=2)
 CASCODE      = dict(device="nfet_01v8_lvt", w=3, l=0.5, nf=2)
 TAIL         = dict(device="nfet_01v8", w=7.2, l=4, nf=9)
