@@ -71,6 +71,58 @@ ss_cold``). The degeneration is now 72 kOhm. The cell gives 18.1 uS at tt,
 with gm R/2 of 2.77 (2.23 at ff_hot, under the budget of 3), and the gain row
 reads 9.23 to 14.07 dB over its six points.
 
+1.7 Block benches at the crossed corners
+----------------------------------------
+
+Each block bench was run at ten crossings of process, supply, temperature and
+passives (``make crossed``, which runs ``signoff sim benches/crossed.toml
+BENCH`` at every corner of that file) and met its budget at every one, so no
+device changed. The closest cases were the group-node residual after a 0.5 ns
+gap (4.01% at ss_hot against 5%), the node share of the pair (3.21% of the
+nominal 2 pF at ss_hot, 2.87% of that corner's C), and the load mirror of
+the bias at 0.241 V of drain-source voltage (sf_cold), where the load still
+matched its tail within 0.66%.
+
+1.8 Gain sensitivity for re-centring
+------------------------------------
+
+The gain moves by -0.065 dB per percent of the degeneration resistor (-0.062
+to -0.067 over the six gain points) and by -0.032 dB per 0.1 ns of gap at
+every point (gm_cell with XR1 at 210, 221 and 232 um, array_taps at gaps of
+0.5 and 1.5 ns, corners tt, ss_cold and ff_hot at -20 and 85 C). With XR1 at
+210 um the gain row read 9.558 dB at ss_cold and 85 C (``signoff sim
+signoff/rhitap.toml gain --corner ss_cold --at temp=85``), against 9.559 dB
+predicted from 9.227 dB at 221 um. The resistor moves every point alike, so
+only a gap that is shorter at ss than at ff narrows the 4.84 dB spread.
+
+1.9 Gain on the extracted array
+-------------------------------
+
+The drawn array dilutes every sample on about 150 fF of group node (106 fF of
+it wiring, from ``signoff extract signoff/array.toml rhitap_array``) against
+the 60 fF of the schematic, and the gain row fell by about 1.7 dB at every
+point. Three attempts were made on the extraction, each with ``signoff sim
+signoff/rhitap.toml gain --corner ss_cold --at temp=85`` and the array's
+layout key set.
+
+1. The first drawing, with channel lines at 1 um pitch, read 7.32 dB against
+   the 9 dB limit (9.23 dB on the schematic).
+2. Group lines at 3 um pitch with balanced risers (section 5.2) read 7.71 dB,
+   and 7.62 dB with the retimed driver, whose wide pulse is longer than the
+   old gap. The six points spanned 7.62 to 12.51 dB.
+3. The cell resistor was shortened from 221 to 162 um (72 to 53 kOhm), which
+   raises every point by about 1.9 dB by the sensitivities of note 1.8.
+   The six points then read 9.54 to 14.43 dB, 0.54 dB inside the lower
+   limit and 0.57 dB inside the upper (``signoff sim signoff/rhitap.toml
+   gain --corner tt,ss_cold,ff_hot --at temp=-20,85``, extracted array).
+
+The cell now runs at gm R/2 near 2.05, under the 3 of the budget, because the
+node capacitance of this floorplan leaves no other knob that keeps the
+specification's gain window. On the schematic netlist, which has lost its
+estimated wire loads to the extraction, the same cell would read about 16 dB
+at ff_hot and -20 C, so the schematic no longer stands for the design. A
+floorplan with shorter group lines would restore the degeneration.
+
 2 Buffer
 ========
 
@@ -176,6 +228,42 @@ direct path opens, which gives 99 ps or more at every corner and filters
 input glitches (``signoff sim signoff/rhitap.toml driver --corner
 tt,ss_cold,ff_hot``).
 
+3.7 Retimed phases and nested gap pulses
+----------------------------------------
+
+The driver now takes every phase in its own flop at the edge that opens the
+window and makes the break-before-make with two nested pulses, so notes 3.5
+and 3.6 describe the earlier driver. With 1 um keepers the flop's pass gate
+could not write the master at ss_cold (the node stopped at 0.63 V) and no
+phase moved. The keepers are now 2 um long and the pass PMOS 0.84 um
+(``signoff sim signoff/rhitap.toml driver --corner tt,ss_cold,ff_hot``).
+
+3.8 Retimed phases ahead of the dump pulse
+------------------------------------------
+
+Flops clocked at the gap's clock node moved 0.05 ns before the dump pulse at
+tt. Their clock now comes two stages later, which leaves gap_lead_ns of
+0.10 ns or more at every corner (driver bench).
+
+3.9 Gap at ff_cold
+------------------
+
+The crossed corners gave gap_ns of 0.484 ns and bbm_start_ns of 0.096 ns at
+ff_cold. Taps 2 and 9 of the pulse line were lengthened, which gives 0.530
+and 0.128 ns (``signoff sim benches/crossed.toml driver --corner ff_cold``).
+
+3.10 Wide pulse and driver power over budget
+--------------------------------------------
+
+The wide pulse, which holds the steer gates open, lasts 1.44 ns at tt and
+2.07 ns at ss_cold, against the 1.1 and 1.6 ns of the earlier gap, because
+the retimed phases must settle inside it with margin (gap_trail_ns 0.38 ns at
+tt). It gives no gain back. The driver takes 137.5 uW at tt against its
+100 uW budget, because the wide pulse toggles every read and clear gate that
+is on, and the whole circuit 0.440 mW (``signoff sim signoff/rhitap.toml
+power --corner tt``), inside the specification's 0.6 mW. Neither is fixed.
+Two taps fewer in the pulse line would trim the wide pulse by about 0.2 ns.
+
 4 Benches
 =========
 
@@ -228,3 +316,34 @@ the 1 pF load, and 6.9 from kT/C of the cleared pair. Referred to the input,
 one G1 group alone is 81 nV/rtHz, well above its degeneration resistor's
 thermal noise, so the loads and tail sources of the cells are the likely
 next place to look. This is not fixed yet.
+
+5 Array layout
+==============
+
+5.1 Group lines shorted in the channel
+--------------------------------------
+
+The risers from the gm cells and the switch lines from the switch band both
+reached the group lines in met2, and where they met at the same x they
+shorted. LVS saw G1N, G2P, G2N, G3P and G3N as one net (nfet_01v8_lvt 114
+against 118). The risers now cross the channel in met4 (``signoff extract
+signoff/array.toml rhitap_array``).
+
+5.2 Unequal and heavy group nodes
+---------------------------------
+
+The first drawing extracted 131 fF (G1P) to 153 fF (G1N, G3N) of wiring on
+the group nodes. The channel lines were 1 um apart and the risers of the idle
+devices 1.4 um apart. The channel pitch is now 3 um, ordered VREF guard, G2,
+G1, G3, the idle-device risers are 10 um apart, the cell devices sit 36 um
+above the resistor heads, and every riser and switch line ends at its own
+line. The nodes extract at 101.6 to 102.1 fF (P) and 110.6 to 111.6 fF (N)
+from the same command, still 5% of C against the 3% budget.
+
+5.3 Top-plate nodes
+-------------------
+
+The N top plates climbed the gap over the VSS plate while the P plates did
+not, so the N plates carried 28.7 fF against 20.1 fF, and CAP5N, beyond the
+plate's edge, 22.6 fF. Both routes now climb the gap and the plate reaches
+under the last one. All twelve extract at 28.4 to 28.9 fF.

@@ -121,6 +121,103 @@ The follower shifts the level by one VGS, so the ADC sees a common mode near
 0.5 V. This is not a fault. Row output_cm is taken on the capacitor pair at
 readout, and the datasheet reports the ADC-side level.
 
+The plan was revised after the first circuit, and a second review read the
+revised plan against the specification and a few measured figures of that
+circuit. The findings below came from it. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - A routed sequencer with a clock tree moves its phases 2 to 3 ns after
+       CLK at the slow corner, after a gap of at most 1.5 ns, so groups
+       reconnect to their old capacitors and carry charge across.
+     - Blocks the alias and tap rows
+     - The sequencer presents the next window's phases, and a flop per phase
+       in the driver takes them at the edge that opens the window, clocked
+       two stages after the node that starts the gap pulses.
+     - Rows driver_gap_lead and driver_gap_trail (driver bench) at every
+       corner, and at ten crossed corners by ``make crossed``. The flow's
+       slack rows against the flops' setup and hold are *later* (flow).
+   * - S2
+     - With two discarded samples, a reversal or a TEST_SEL change leaves kept
+       readings of the old polarity or group, and out3/out1 reads 1.
+     - Makes the tap measurement dishonest
+     - Twelve samples are discarded after reset or any change of TEST_EN,
+       TEST_SEL or input polarity. The tap procedure refuses fewer unless the
+       caller states that its changes are timed against the frame.
+     - The discard tests in tests/test_taps.py, and the taps bench, which
+       prints the SAMPLE falls it keeps. The datasheet's statement is *later*
+       (datasheet).
+   * - S3
+     - SAMPLE fell on the edge that switches the read gates, so an ADC that
+       opens its switch 2 ns later takes about 21% of the next step.
+     - Makes the buffer figure dishonest
+     - SAMPLE rises with the read gate and falls at the falling CLK edge of
+       the third read window, made in the driver from the retimed last_read.
+     - Every whole-circuit bench samples at the fall of SAMPLE. The driver
+       bench gives SAMPLE 69.3 ns high and 14.0 ns low at tt, and the buffer
+       bench prints time_available_ns beside settle_ns.
+   * - S4
+     - A typical gain of 11.4 dB and 14.7 dB at ff and -20 C differ by 3.3
+       dB, which misses the specification while the 9 to 15 dB row passes.
+     - Blocks the specification's gain figure
+     - The gain at tt and 27 C is measured, and every point of the gain row
+       is held within 3 dB of it. The locked row stays.
+     - Rows gain_least, gain_greatest and gain_typical with the goals
+       gain_rise_db and gain_fall_db.
+   * - F1
+     - The first circuit read 9.23 dB at ss_cold and 85 C against 9 dB, and
+       extraction lowers every point.
+     - Blocks the gain row once extracted
+     - The extraction cost 1.7 dB. The cell resistor was shortened from 221
+       to 162 um, which centres the row on the extracted array rather than
+       on the schematic (design notes, section 1.9).
+     - Row gain and the gain goals on the extracted array.
+   * - F2
+     - One CI run took 42 minutes on 8 cores, and the extracted array adds
+       nodes.
+     - CI overrun
+     - A driver without a delay line per phase (676 MOSFETs in place of
+       752), alias bench 12.8 CPU minutes at tt on the schematic.
+     - The CI wall time and the CPU minutes of each bench in the README.
+   * - R12
+     - With TEST_SEL = 3 the 33 phases of windows 3k+6 and 3k+7 are equal, so
+       SAMPLE can't be decoded from them.
+     - Blocks the tap rows
+     - A 34th phase, last_read, retimed like the others. SAMPLE is the NAND
+       of last_read_q and its copy taken at the falling edge.
+     - Row sequencer_sample (sequencer bench, every mode).
+   * - R13
+     - An ADC that tracks only the last 20 ns holds the previous level, and
+       the follower must settle that step again.
+     - Makes the buffer figure dishonest
+     - The ADC's capacitor tracks from the rise of SAMPLE.
+     - The buffer bench connects its 1 pF through a kit switch at the rise of
+       SAMPLE (rows buffer_settling and buffer_stability).
+   * - R14
+     - With one gap pulse, a capacitor touches VREF through a steer and a
+       dump gate for about 25 ps at each edge of the gap.
+     - Degrades the gain
+     - Two nested pulses. The wide pulse holds steer, read and clear open,
+       and the dump pulse closes inside it.
+     - Rows driver_bbm_start, driver_bbm_end, driver_bbm_read_read and
+       driver_bbm_read_clear at every corner (0.128 ns or more at the crossed
+       corners).
+   * - R15
+     - 34 retiming flops, their clock and the read and clear gates toggled
+       in each gap come to about 100 uW against 30 uW budgeted.
+     - Degrades the power aim
+     - Budget of 100 uW for the driver. It takes 137.5 uW at tt, which is
+       still open (design notes, section 3.10).
+     - Row power.
+
 2 Recorded runs
 ===============
 
@@ -146,3 +243,21 @@ ss_cold, which is just over the 3% budget. The three nodes agree within
 R9. The tolerance study is in the design notes, section 4.2. One CI run on 8
 cores took 42 minutes, over the 30 aimed at. The cause is in the design
 notes, section 4.1.
+
+The array was then drawn, and the runs below repeat R1 and R3 on its
+extraction (``signoff sim signoff/rhitap.toml array_gap array_cap --corner
+tt,ss_cold,ff_hot`` with the array's layout key set).
+
+R1, extracted. At the end of a 0.5 ns gap the worst group node keeps 34.2%
+of its start offset at ss_cold (G1 N side), 2.4% at tt and 0.8% at ff_hot.
+Gaps of 0.8 and 1.24 ns give the same 34%, so the node is not settling
+slowly but moves after the dump gate opens. The cause is not found yet, and
+the case is on the pending list.
+
+R3, extracted. The group nodes extract at 148.2 to 148.7 fF (P side) and
+157.0 to 157.8 fF (N side) at ss_cold. The three groups agree within
+0.7 fF on the P side and 1.0 fF on the N side at every corner, against the
+4 fF of the finding. Every N node is
+about 9 fF heavier than its P node, which is common to the three groups and
+so no tap error. The nodes are 7.8% of C against the 3% budget, which costs
+the 1.7 dB of gain of the design notes, section 1.9.
