@@ -116,12 +116,16 @@ layout key set.
    limit and 0.57 dB inside the upper (``signoff sim signoff/rhitap.toml
    gain --corner tt,ss_cold,ff_hot --at temp=-20,85``, extracted array).
 
-The cell now runs at gm R/2 near 2.05, under the 3 of the budget, because the
-node capacitance of this floorplan leaves no other knob that keeps the
-specification's gain window. On the schematic netlist, which has lost its
-estimated wire loads to the extraction, the same cell would read about 16 dB
-at ff_hot and -20 C, so the schematic no longer stands for the design. A
-floorplan with shorter group lines would restore the degeneration.
+The cell now runs at gm R/2 of 2.03 at tt, 2.43 at ss_cold and 1.64 at
+ff_hot, under the 3 of the budget, with 22.7 uS and a cell IM3 of -63.7 dBc
+or better (``signoff sim signoff/rhitap.toml gm_cell --corner
+tt,ss_cold,ff_hot``). The node capacitance of this floorplan leaves no other
+knob that keeps the specification's gain window. On the schematic netlist,
+which has lost its estimated wire loads to the extraction, the same cell
+would read about 16 dB at ff_hot and -20 C (an estimate from 14.26 dB there
+with the 221 um resistor and the sensitivities of note 1.8, not a run), so
+the schematic no longer stands for the design. A floorplan with shorter
+group lines would restore the degeneration.
 
 2 Buffer
 ========
@@ -316,6 +320,37 @@ the 1 pF load, and 6.9 from kT/C of the cleared pair. Referred to the input,
 one G1 group alone is 81 nV/rtHz, well above its degeneration resistor's
 thermal noise, so the loads and tail sources of the cells are the likely
 next place to look. This is not fixed yet.
+
+4.5 Taps bench stopped on the extracted array
+---------------------------------------------
+
+With the array extracted, the taps bench stopped with "Timestep too small"
+(a step of 1.25e-21 s) about 1 ns after a rising CLK edge, inside the gap, at
+tt (node S1_5) and in mismatch samples 2 and 8 (a node inside the bias
+resistor), and sample 6 ran into its 30-minute time-out, in the CI run of
+section 5 of the README. The alias, gain
+and IM3 benches, at reltol 1e-4 or with other input steps, ran through. Gear
+integration alone still stopped in sample 2 (node D3B), and a tighter reltol,
+abstol or gmin stopped earlier. Gear with a 1 TOhm shunt on every node ran tt and
+samples 1 and 2 through (``signoff sim`` of a copy of the taps bench with
+those options, ``--corner tt --samples 2``), and the taps bench now sets
+both. With 2 pF the shunt's time constant is 2 s, so it moves a held sample
+by about 1e-7.
+
+4.6 CI time with the extracted array
+------------------------------------
+
+One CI run took 79 minutes on 8 cores, over the 45 minutes that call for a
+note, while three other bench runs shared the machine for its first 25
+minutes. The nine alias runs (three corners and six mismatch samples) took
+27 to 29 minutes each on the extracted array, against 12.8 CPU minutes for
+one alias run on the schematic, and filled the eight cores for the first half
+hour. The IM3 runs took about 20 minutes each, the sequencer bench 15 and the
+mismatch taps runs up to 18. The extraction carries about 3,300 fF of wiring
+on many small nodes. Two steps would bring it down: an extraction with the
+wiring lumped per net (the group lines, read bus and gate lines) instead of
+per piece, and a shorter alias record, two periods of the 0.5 MHz tone
+instead of 4.66 us.
 
 5 Array layout
 ==============

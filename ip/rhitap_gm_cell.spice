@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* gm/ID near 21 at 3.6 uA, for gm R/2 near 2.05 against 53 kOhm.
+* gm/ID near 21 at 3.6 uA, for gm R/2 near 2.0 against 53 kOhm.
 XM1   DN    INP   SP    VSS  sky130_fd_pr__nfet_01v8_lvt  w=11   l=1    nf=2  ad=1.595 as=3.19  pd=11.58 ps=23.16
 XM2   DP    INN   SN    VSS  sky130_fd_pr__nfet_01v8_lvt  w=11   l=1    nf=2  ad=1.595 as=3.19  pd=11.58 ps=23.16
 
@@ -24,7 +24,7 @@ XM4   OUTP  VCAS  DP    VSS  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  nf=2  ad
 * Degeneration
 * ----------------------------------------------------------------------------
 * 53 kOhm. The extracted array dilutes each sample on about 150 fF of group
-* node, which costs 1.7 dB, so the cell gives 22.6 uS and centres the
+* node, which costs 1.7 dB, so the cell gives 22.7 uS and centres the
 * extracted gain row. At w = 1 the sigma of R is 0.16%.
 XR1   SP    SN    VSS        sky130_fd_pr__res_high_po    w=1    l=162
 

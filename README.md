@@ -24,40 +24,70 @@ at 12 and 24 MHz fall on the bands that fold onto the channel.
 ## 1 Results
 
 The table below is signoff's spec/table.md from `signoff run
-signoff/rhitap.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The
-Where column gives the corner of the worst figure. Every figure is from
-ngspice on the schematic netlists, with estimated wire loads, and no block is
-drawn yet. The gain row runs at -20 C and 85 C at each corner, and the
-mismatch rows at tt with fixed seeds.
+signoff/rhitap.toml` in one run of `.ci/run` on a clean clone, at the corners
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high)
+and ff_hot (ff, 1.98 V, 85 C, low). The Where column gives the corner of the
+worst figure. The gain and driver rows run at -20 C and 85 C at each corner,
+and the mismatch rows at tt with fixed seeds.
+
+Every whole-circuit row (alias, gain, IM3, taps, common mode and power)
+simulates the array from its extracted layout (capacitance only), with the
+bias, driver, buffer and sequencer as schematic netlists. The noise bench
+also uses the extracted array. The buffer, driver and sequencer rows are
+block benches on schematic netlists. signoff's Status column says "on the
+schematic" whenever any block of a run is a schematic.
+
+In that run the taps bench stopped with a time step of 1e-21 s at tt and in
+two mismatch samples, and a third ran into its time-out, so its four rows
+were not measured there. The bench
+now integrates with the Gear method and a 1 TOhm shunt on every node (design
+notes, section 4.5), and its rows are from `signoff sim signoff/rhitap.toml
+taps --samples 10`, run alone at the same corners and seeds.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical, 0.5 MHz over its 11.5 MHz alias | at least 40 | 51.629 | dB | tt | 51.629 | 51.629 | met on the schematic |
-| Output at 0.5 MHz from 11.5 MHz, below that from 0.5 MHz, untrimmed | at least 40 | 51.498 | dB | ff_hot | 51.498 | 51.629 | met on the schematic |
-| Alias rejection under mismatch at typical (stretch) | at least 46 | 50.567 | dB | tt sample 2 | 50.567 | 52.173 | met on the schematic (stretch) |
-| Tap ratio 2 against ideal, test mode, untrimmed | at most 1 | 0.11137 | % | ff_hot | 0.0084721 | 0.11137 | met on the schematic |
-| Tap ratio 3 against ideal, test mode, untrimmed | at most 1 | 0.15386 | % | ss_cold | 0.032679 | 0.15386 | met on the schematic |
-| Tap ratio 2 against ideal, mismatch run | at most 1 | 0.42517 | % | tt sample 3 | 0.010833 | 0.42517 | met on the schematic |
-| Tap ratio 3 against ideal, mismatch run | at most 1 | 0.23575 | % | tt sample 3 | 0.018497 | 0.23575 | met on the schematic |
-| IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -58.654 | dBc | ff_hot | -64.345 | -58.654 | met on the schematic |
-| Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 9.2267 | dB | ss_cold temp=85 | 9.2267 | 14.072 | met on the schematic |
-| Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.90176 | V | ss_cold | 0.89953 | 0.90176 | met on the schematic |
-| Buffer settling to 0.5% into 1 pF | at most 60 | 37.975 | ns | ss_cold | 30.024 | 37.975 | met on the schematic |
+| Whole circuit at typical, 0.5 MHz over its 11.5 MHz alias | at least 40 | 47.476 | dB | tt | 47.476 | 47.476 | met on the schematic |
+| Output at 0.5 MHz from 11.5 MHz, below that from 0.5 MHz, untrimmed | at least 40 | 46.773 | dB | ff_hot | 46.773 | 47.476 | met on the schematic |
+| Alias rejection under mismatch at typical (stretch) | at least 46 | 47.151 | dB | tt sample 2 | 47.151 | 47.957 | met on the schematic (stretch) |
+| Tap ratio 2 against ideal, test mode, untrimmed | at most 1 |  | % |  |  |  | not measured |
+| Tap ratio 3 against ideal, test mode, untrimmed | at most 1 |  | % |  |  |  | not measured |
+| Tap ratio 2 against ideal, mismatch run | at most 1 |  | % |  |  |  | not measured |
+| Tap ratio 3 against ideal, mismatch run | at most 1 |  | % |  |  |  | not measured |
+| IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -53.584 | dBc | ff_hot | -60.152 | -53.584 | met on the schematic |
+| Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 9.5395 | dB | ss_cold temp=85 | 9.5395 | 14.431 | met on the schematic |
+| Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.85272 | V | ff_hot | 0.85272 | 0.93528 | met on the schematic |
+| Buffer settling to 0.5% into 1 pF | at most 60 | 39.162 | ns | ss_cold | 28.188 | 39.162 | met on the schematic |
 | Phase margin of the buffer loop | at least 45 | 68.884 | deg | tt | 68.884 | 71.523 | met on the schematic |
-| Total power, sequencer included | at most 0.6 | 0.38588 | mW | tt | 0.38588 | 0.38588 | met on the schematic |
-| Input-referred noise at 0.5 MHz, .noise estimate (stretch) | at most 50 | 70.005 | nV/rtHz | ff_hot | 68.733 | 70.005 | missed on the schematic (stretch) |
+| Total power, sequencer included | at most 0.6 | 0.44713 | mW | tt | 0.44713 | 0.44713 | met on the schematic |
+| Input-referred noise at 0.5 MHz, .noise estimate (stretch) | at most 50 | 56.121 | nV/rtHz | ff_hot | 54.133 | 56.121 | missed on the schematic (stretch) |
 | Model alias rejection from block runs at typical | at least 40 |  | dB |  |  |  | not measured |
 | Self-checking sequencer bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing and antenna violations of the sequencer layout | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Dump gates closed in each gap | at least 0.5, at most 1.5 | 0.53026 | ns | ff_hot temp=-20 | 0.53026 | 1.1461 | met on the schematic |
+| Gap start to the first retimed phase that moves | at least 0 | 0.10113 | ns | ff_hot temp=85 | 0.10113 | 0.29678 | met on the schematic |
+| Last retimed phase settled to the end of the gap | at least 0 | 0.22594 | ns | ff_hot temp=-20 | 0.22594 | 0.59514 | met on the schematic |
+| Steer gates open before the dump gates close | at least 0 | 0.12819 | ns | ff_hot temp=-20 | 0.12819 | 0.31988 | met on the schematic |
+| Dump gates open before the steer gates close | at least 0 | 0.15069 | ns | ff_hot temp=-20 | 0.15069 | 0.25845 | met on the schematic |
+| Read gate open before the next read gate closes | at least 0 | 0.9868 | ns | ff_hot temp=-20 | 0.9868 | 2.0599 | met on the schematic |
+| Read gate open before the clear gate closes | at least 0 | 0.9868 | ns | ff_hot temp=-20 | 0.9868 | 2.0599 | met on the schematic |
+| One destination per group in every window | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| SAMPLE falls once every three windows | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Least conversion gain at 0.5 MHz over the temperature range | at least 9 | 9.5395 | dB | ss_cold temp=85 | 9.5395 | 14.431 | met on the schematic |
+| Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.431 | dB | ff_hot temp=-20 | 9.5395 | 14.431 | met on the schematic |
+| Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 12.009 | dB | tt | 12.009 | 12.009 | met on the schematic |
 
-The run ends SIGNOFF OPEN. The rows not measured, the model agreement goal,
-the noise stretch figure and the parts not built yet are listed in
-signoff/pending. The noise figure is an estimate from .noise, because ngspice
-has no periodic noise analysis.
+The run ends SIGNOFF OPEN once the taps rows are measured. The rows not
+measured, the model agreement goal, the noise stretch figure and the parts
+not built yet are listed in signoff/pending. The noise figure is an estimate
+from .noise, because ngspice has no periodic noise analysis.
+
+`signoff run signoff/array.toml` ends SIGNOFF PASS in the same CI run: zero
+DRC errors in KLayout's and Magic's decks, an LVS match in netgen, the
+planted layout fault caught by LVS, and tap ratio 3 on the extracted array
+alone at most 0.295% off at every corner (ss_cold worst).
 
 ## 2 Use
 
@@ -114,17 +144,24 @@ The repository is laid out as below.
 
 ## 5 Simulation time
 
-One CI run took 42 minutes of wall time on 8 cores (286 CPU minutes), over
-the 30 minutes aimed at. The cause is in the design notes, section 4.1. The
-CPU minutes of each bench run at tt, taken from the same run, are listed
-below. Each ngspice run uses one thread and had a core to itself.
+One run of `.ci/run` on a clean clone took 79 minutes of wall time on 8 cores
+with the array extracted, against the 30 minutes aimed at, while three other
+bench runs shared the machine for its first 25 minutes. The cause is in the
+design notes, section 4.6. The wall minutes of the runs at tt in that CI run
+are listed below, with at most eight single-thread ngspice runs on the 8
+cores at a time.
 
-| Bench | CPU minutes at tt |
+| Bench | Wall minutes at tt |
 |---|---|
-| alias | 15.7 |
-| im3 | 15.1 |
-| taps | 5.5 |
-| power | 4.9 |
-| gain | 4.6 at -20 C, 4.2 at 85 C |
-| buffer | 0.2 |
-| noise | 0.1 |
+| alias | 26.9 |
+| im3 | 19.7 |
+| sequencer | 15.1 |
+| taps | 7.0 at ss_cold (tt stopped, see section 1), up to 17.6 in a mismatch sample |
+| power | 6.9 |
+| gain | 4.5 at 27 C, 5.0 at -20 C, 4.8 at 85 C |
+| driver | 4.2 at -20 C |
+| buffer | under 0.5 |
+| noise | under 0.5 |
+
+Each bench's time-out in signoff/rhitap.toml is at least twice its longest
+wall time in that run (alias and IM3 60 minutes, taps and sequencer 45).
