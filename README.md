@@ -49,10 +49,10 @@ taps --samples 10`, run alone at the same corners and seeds.
 | Whole circuit at typical, 0.5 MHz over its 11.5 MHz alias | at least 40 | 47.476 | dB | tt | 47.476 | 47.476 | met on the schematic |
 | Output at 0.5 MHz from 11.5 MHz, below that from 0.5 MHz, untrimmed | at least 40 | 46.773 | dB | ff_hot | 46.773 | 47.476 | met on the schematic |
 | Alias rejection under mismatch at typical (stretch) | at least 46 | 47.151 | dB | tt sample 2 | 47.151 | 47.957 | met on the schematic (stretch) |
-| Tap ratio 2 against ideal, test mode, untrimmed | at most 1 |  | % |  |  |  | not measured |
-| Tap ratio 3 against ideal, test mode, untrimmed | at most 1 |  | % |  |  |  | not measured |
-| Tap ratio 2 against ideal, mismatch run | at most 1 |  | % |  |  |  | not measured |
-| Tap ratio 3 against ideal, mismatch run | at most 1 |  | % |  |  |  | not measured |
+| Tap ratio 2 against ideal, test mode, untrimmed | at most 1 | 0.088087 | % | ss_cold | 0.00094552 | 0.088087 | met on the schematic |
+| Tap ratio 3 against ideal, test mode, untrimmed | at most 1 | 0.046282 | % | ff_hot | 0.0036859 | 0.046282 | met on the schematic |
+| Tap ratio 2 against ideal, mismatch run | at most 1 | 0.57395 | % | tt sample 1 | 0.038848 | 0.57395 | met on the schematic |
+| Tap ratio 3 against ideal, mismatch run | at most 1 | 0.50488 | % | tt sample 7 | 0.0158 | 0.50488 | met on the schematic |
 | IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -53.584 | dBc | ff_hot | -60.152 | -53.584 | met on the schematic |
 | Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 9.5395 | dB | ss_cold temp=85 | 9.5395 | 14.431 | met on the schematic |
 | Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.85272 | V | ff_hot | 0.85272 | 0.93528 | met on the schematic |
@@ -79,9 +79,11 @@ taps --samples 10`, run alone at the same corners and seeds.
 | Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.431 | dB | ff_hot temp=-20 | 9.5395 | 14.431 | met on the schematic |
 | Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 12.009 | dB | tt | 12.009 | 12.009 | met on the schematic |
 
-The run ends SIGNOFF OPEN once the taps rows are measured. The rows not
+That CI run ended SIGNOFF FAIL on the four taps rows alone. With them
+measured, everything else that fails is on signoff/pending (the rows not
 measured, the model agreement goal, the noise stretch figure and the parts
-not built yet are listed in signoff/pending. The noise figure is an estimate
+not built yet), so the whole run is expected to end SIGNOFF OPEN. The whole
+run was not repeated after the change. The noise figure is an estimate
 from .noise, because ngspice has no periodic noise analysis.
 
 `signoff run signoff/array.toml` ends SIGNOFF PASS in the same CI run: zero
