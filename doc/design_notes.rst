@@ -324,33 +324,36 @@ next place to look. This is not fixed yet.
 4.5 Taps bench stopped on the extracted array
 ---------------------------------------------
 
-With the array extracted, the taps bench stopped with "Timestep too small"
-(a step of 1.25e-21 s) about 1 ns after a rising CLK edge, inside the gap, at
-tt (node S1_5) and in mismatch samples 2 and 8 (a node inside the bias
-resistor), and sample 6 ran into its 30-minute time-out, in the CI run of
-section 5 of the README. The alias, gain
-and IM3 benches, at reltol 1e-4 or with other input steps, ran through. Gear
-integration alone still stopped in sample 2 (node D3B), and a tighter reltol,
-abstol or gmin stopped earlier. Gear with a 1 TOhm shunt on every node ran tt and
-samples 1 and 2 through (``signoff sim`` of a copy of the taps bench with
-those options, ``--corner tt --samples 2``), and the taps bench now sets
-both. With 2 pF the shunt's time constant is 2 s, so it moves a held sample
-by about 1e-7.
+With the array extracted, the taps bench stopped with "Timestep too small" (a
+step of 1.25e-21 s) about 1 ns after a rising CLK edge, inside the gap, at tt
+(node S1_5) and in mismatch samples 2 and 8 (a node inside the bias
+resistor), and sample 6 ran into its 30-minute time-out, in the first CI run
+of section 4.6. The alias, gain and IM3 benches, at reltol 1e-4 or with other
+input steps, ran through. Gear integration alone still stopped in sample 2
+(node D3B), and a tighter reltol, abstol or gmin stopped earlier. Gear with a
+1 TOhm shunt on every node ran tt and samples 1 and 2 through (``signoff
+sim`` of a copy of the taps bench with those options, ``--corner tt --samples
+2``), and the taps bench now sets both. With 2 pF the shunt's time constant
+is 2 s, so it moves a held sample by about 1e-7.
 
 4.6 CI time with the extracted array
 ------------------------------------
 
 One CI run took 79 minutes on 8 cores, over the 45 minutes that call for a
 note, while three other bench runs shared the machine for its first 25
-minutes. The nine alias runs (three corners and six mismatch samples) took
-27 to 29 minutes each on the extracted array, against 12.8 CPU minutes for
-one alias run on the schematic, and filled the eight cores for the first half
-hour. The IM3 runs took about 20 minutes each, the sequencer bench 15 and the
-mismatch taps runs up to 18. The extraction carries about 3,300 fF of wiring
-on many small nodes. Two steps would bring it down: an extraction with the
-wiring lumped per net (the group lines, read bus and gate lines) instead of
-per piece, and a shorter alias record, two periods of the 0.5 MHz tone
-instead of 4.66 us.
+minutes; in that run the taps bench stopped early at tt and in two samples
+(section 4.5). The next CI run, alone on the machine and with the taps bench
+on Gear integration, took 112 minutes. In it the nine alias runs (three
+corners and six mismatch samples) took 30 to 36 minutes each on the extracted
+array, against 12.8 CPU minutes for one alias run on the schematic, the three
+IM3 runs 31 to 37, the thirteen taps runs about 16 each and the sequencer
+bench 26, with eight runs sharing the eight cores throughout. The extraction
+carries about 3,300 fF of wiring on many small nodes. Two steps would bring
+it down: an extraction with the wiring lumped per net (the group lines, read
+bus and gate lines) instead of per piece, and a shorter alias record, two
+periods of the 0.5 MHz tone instead of 4.66 us. The wall times of that run
+set the benches' time-outs at twice or more (alias and IM3 75 minutes,
+sequencer 55, gain 25).
 
 5 Array layout
 ==============

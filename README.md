@@ -37,12 +37,10 @@ also uses the extracted array. The buffer, driver and sequencer rows are
 block benches on schematic netlists. signoff's Status column says "on the
 schematic" whenever any block of a run is a schematic.
 
-In that run the taps bench stopped with a time step of 1e-21 s at tt and in
-two mismatch samples, and a third ran into its time-out, so its four rows
-were not measured there. The bench
-now integrates with the Gear method and a 1 TOhm shunt on every node (design
-notes, section 4.5), and its rows are from `signoff sim signoff/rhitap.toml
-taps --samples 10`, run alone at the same corners and seeds.
+Every row in the table comes from that one run. The taps bench integrates
+with the Gear method and a 1 TOhm shunt on every node (design notes, section
+4.5); an earlier CI run without them stopped at tt and in two mismatch
+samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -146,24 +144,24 @@ The repository is laid out as below.
 
 ## 5 Simulation time
 
-One run of `.ci/run` on a clean clone took 79 minutes of wall time on 8 cores
-with the array extracted, against the 30 minutes aimed at, while three other
-bench runs shared the machine for its first 25 minutes. The cause is in the
-design notes, section 4.6. The wall minutes of the runs at tt in that CI run
-are listed below, with at most eight single-thread ngspice runs on the 8
-cores at a time.
+One run of `.ci/run` on a clean clone took 112 minutes of wall time on 8
+cores with the array extracted, alone on the machine, against the 30 minutes
+aimed at. The cause is in the design notes, section 4.6. The wall minutes of
+the runs in that CI run are listed below, with at most eight single-thread
+ngspice runs on the 8 cores at a time.
 
-| Bench | Wall minutes at tt |
+| Bench | Wall minutes |
 |---|---|
-| alias | 26.9 |
-| im3 | 19.7 |
-| sequencer | 15.1 |
-| taps | 7.0 at ss_cold (tt stopped, see section 1), up to 17.6 in a mismatch sample |
-| power | 6.9 |
-| gain | 4.5 at 27 C, 5.0 at -20 C, 4.8 at 85 C |
-| driver | 4.2 at -20 C |
+| alias | 31.8 at tt, 29.9 to 36.0 over the corners and mismatch samples |
+| im3 | 33.7 at tt, up to 36.7 at ss_cold |
+| sequencer | 25.9 at tt |
+| taps | 15.5 at tt, 15.1 to 16.1 over the corners and samples |
+| power | 9.1 at tt |
+| gain | 7.7 at tt and 27 C, up to 10.7 at ff_hot and -20 C |
+| driver | 6.3 at tt and -20 C |
 | buffer | under 0.5 |
 | noise | under 0.5 |
 
 Each bench's time-out in signoff/rhitap.toml is at least twice its longest
-wall time in that run (alias and IM3 60 minutes, taps and sequencer 45).
+wall time in that run (alias and IM3 75 minutes, sequencer 55, taps 45,
+power 30, gain 25).
