@@ -41,7 +41,7 @@ rinn    inn_s   inn     1k
 .option klu
 * Gear integration and a 1 TOhm shunt on every node, because on the extracted
 * array the trapezoidal rule stopped with a time step of 1e-21 s in the gap at
-* tt and in three mismatch samples. With 2 pF the shunt's time constant is
+* tt and in two mismatch samples. With 2 pF the shunt's time constant is
 * 2 s, so a held sample moves by about 1e-7 over its eight windows.
 .option method=gear
 .option rshunt=1e12
