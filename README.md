@@ -77,12 +77,11 @@ samples.
 | Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.431 | dB | ff_hot temp=-20 | 9.5395 | 14.431 | met on the schematic |
 | Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 12.009 | dB | tt | 12.009 | 12.009 | met on the schematic |
 
-That CI run ended SIGNOFF FAIL on the four taps rows alone. With them
-measured, everything else that fails is on signoff/pending (the rows not
-measured, the model agreement goal, the noise stretch figure and the parts
-not built yet), so the whole run is expected to end SIGNOFF OPEN. The whole
-run was not repeated after the change. The noise figure is an estimate
-from .noise, because ngspice has no periodic noise analysis.
+That run of `signoff run signoff/rhitap.toml` ended SIGNOFF OPEN: what fails
+(the rows not measured, the model agreement goal, the noise stretch figure
+and the parts not built yet) is on signoff/pending, and the planted buffer
+fault failed both of its rows (stability and settling). The noise figure is
+an estimate from .noise, because ngspice has no periodic noise analysis.
 
 `signoff run signoff/array.toml` ends SIGNOFF PASS in the same CI run: zero
 DRC errors in KLayout's and Magic's decks, an LVS match in netgen, the
