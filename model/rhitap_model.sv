@@ -1,0 +1,206 @@
+// ----------------------------------------------------------------------------
+// rhitap_model.sv -- real-number model of the Rhitap filter
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module rhitap_model (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       TEST_EN,
+    input  logic [1:0] TEST_SEL,
+    input  real        vin,      // differential input, V, piecewise constant
+    output real        vout,     // differential output at the buffer, V
+    output logic       SAMPLE
+);
+
+    localparam int GROUPS = 3;
+    localparam int PAIRS  = 6;
+    localparam int NONE   = -1;
+
+    // ------------------------------------------------------------------------
+    // Parameters, typical values
+    // ------------------------------------------------------------------------
+    // Every voltage is differential. gm is the group's current into one side
+    // per volt of half the differential input, so a steered group moves its
+    // pair by gm * integral(vin) / (C + cnode). The plusargs (+gm_g1=45.4e-6
+    // and so on) set them at time 0.
+    real cap         = 2.0e-12;   // integration capacitor, a side
+    real gap         = 1.44e-9;   // wide gap pulse, steer open, current to VREF
+    real cbus        = 51e-15;    // read bus and buffer input, a side
+    real buffer_gain = 0.975;
+    real gm    [1:GROUPS] = '{45.4e-6, 90.8e-6, 136.2e-6};
+    real cnode [1:GROUPS] = '{150e-15, 150e-15, 150e-15};
+    real gout  [1:GROUPS] = '{13e-9, 27e-9, 40e-9};
+    real carry [1:GROUPS] = '{0.024, 0.024, 0.024};
+
+    function automatic real plusarg(input string name, input real value);
+        real given;
+        if ($value$plusargs({name, "=%g"}, given))
+            return given;
+        return value;
+    endfunction
+
+    initial begin
+        cap         = plusarg("cap", cap);
+        gap         = plusarg("gap", gap);
+        cbus        = plusarg("cbus", cbus);
+        buffer_gain = plusarg("buffer_gain", buffer_gain);
+        for (int g = 1; g <= GROUPS; g++) begin
+            gm[g]    = plusarg($sformatf("gm_g%0d", g), gm[g]);
+            cnode[g] = plusarg($sformatf("cnode_g%0d", g), cnode[g]);
+            gout[g]  = plusarg($sformatf("gout_g%0d", g), gout[g]);
+            carry[g] = plusarg($sformatf("carry_g%0d", g), carry[g]);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+    logic [5:0] steer_g1, steer_g2, steer_g3, read, clear;
+    logic [3:1] dump;
+    logic       last_read;
+
+    rhitap_sequencer sequencer (
+        .CLK       (CLK),
+        .RST_N     (RST_N),
+        .TEST_EN   (TEST_EN),
+        .TEST_SEL  (TEST_SEL),
+        .steer_g1  (steer_g1),
+        .steer_g2  (steer_g2),
+        .steer_g3  (steer_g3),
+        .dump      (dump),
+        .read      (read),
+        .clear     (clear),
+        .last_read (last_read)
+    );
+
+    // ------------------------------------------------------------------------
+    // Retiming flops and SAMPLE
+    // ------------------------------------------------------------------------
+    // The driver's flops carry no reset, and take the sequencer's phases at
+    // the edge that opens their window.
+    logic [5:0] steer_q [1:GROUPS];
+    logic [5:0] read_q, clear_q;
+    logic       last_read_q, last_read_f;
+
+    always_ff @(posedge CLK) begin
+        steer_q[1]  <= steer_g1;
+        steer_q[2]  <= steer_g2;
+        steer_q[3]  <= steer_g3;
+        read_q      <= read;
+        clear_q     <= clear;
+        last_read_q <= last_read;
+    end
+
+    always_ff @(negedge CLK)
+        last_read_f <= last_read_q;
+
+    assign SAMPLE = ~(last_read_q & last_read_f);
+
+    // ------------------------------------------------------------------------
+    // Charge state
+    // ------------------------------------------------------------------------
+    // A steered group node and its pair are one node, so only the pair's
+    // voltage is kept. A node left by its pair keeps its last voltage for the
+    // gap, and the part carry of it is still there when it joins the next.
+    real pair_v [PAIRS];
+    real node_v [1:GROUPS];
+    int  target [1:GROUPS];
+    real bus_v;
+    int  bus_pair;
+    real vin_held;
+    real last_time;
+
+    initial begin
+        for (int k = 0; k < PAIRS; k++)
+            pair_v[k] = 0.0;
+        for (int g = 1; g <= GROUPS; g++) begin
+            node_v[g] = 0.0;
+            target[g] = NONE;
+        end
+        bus_v     = 0.0;
+        bus_pair  = NONE;
+        vin_held  = 0.0;
+        last_time = 0.0;
+        vout      = 0.0;
+    end
+
+    // ------------------------------------------------------------------------
+    // Integration up to now
+    // ------------------------------------------------------------------------
+    // Exact for a held input: each steered pair relaxes towards
+    // gm * vin / gout with the time constant (C + cnode) / gout.
+    function automatic void advance();
+        real now, span, total, decay, rest;
+        now  = $realtime * 1e-9;
+        span = now - last_time;
+        if (span > 0.0)
+            for (int g = 1; g <= GROUPS; g++)
+                if (target[g] != NONE) begin
+                    total = cap + cnode[g];
+                    decay = $exp(-span * gout[g] / total);
+                    rest  = gm[g] * vin_held / gout[g];
+                    pair_v[target[g]] = rest + (pair_v[target[g]] - rest) * decay;
+                end
+        last_time = now;
+    endfunction
+
+    always @(vin) begin
+        advance();
+        vin_held = vin;
+    end
+
+    // ------------------------------------------------------------------------
+    // Window edge
+    // ------------------------------------------------------------------------
+    function automatic int destination(input logic [5:0] steer);
+        for (int k = 0; k < PAIRS; k++)
+            if (steer[k])
+                return k;
+        return NONE;
+    endfunction
+
+    // Steer, read and clear open at the edge. Through the gap every group
+    // current goes to VREF with the dumped nodes.
+    function automatic void open_switches();
+        for (int g = 1; g <= GROUPS; g++) begin
+            if (target[g] != NONE)
+                node_v[g] = pair_v[target[g]];
+            else
+                node_v[g] = 0.0;
+            target[g] = NONE;
+        end
+        bus_pair = NONE;
+    endfunction
+
+    // At the end of the gap the retimed phases close their gates. A joining
+    // node shares its leftover charge with the pair, and a read pair shares
+    // its charge with the bus.
+    function automatic void close_switches();
+        for (int k = 0; k < PAIRS; k++)
+            if (clear_q[k])
+                pair_v[k] = 0.0;
+        for (int g = 1; g <= GROUPS; g++) begin
+            target[g] = destination(steer_q[g]);
+            if (target[g] != NONE)
+                pair_v[target[g]] = (cap * pair_v[target[g]] + cnode[g] * carry[g] * node_v[g])
+                                    / (cap + cnode[g]);
+            node_v[g] = 0.0;
+        end
+        bus_pair = destination(read_q);
+        if (bus_pair != NONE) begin
+            bus_v = (cap * pair_v[bus_pair] + cbus * bus_v) / (cap + cbus);
+            pair_v[bus_pair] = bus_v;
+        end
+        vout = buffer_gain * bus_v;
+    endfunction
+
+    always @(posedge CLK) begin
+        advance();
+        open_switches();
+        #(gap * 1e9);
+        advance();
+        close_switches();
+    end
+
+endmodule
