@@ -31,7 +31,8 @@ module rhitap_model (
     real gm    [1:GROUPS] = '{45.4e-6, 90.8e-6, 136.2e-6};
     real cnode [1:GROUPS] = '{150e-15, 150e-15, 150e-15};
     real gout  [1:GROUPS] = '{13e-9, 27e-9, 40e-9};
-    real carry [1:GROUPS] = '{0.024, 0.024, 0.024};
+    real carry [1:GROUPS] = '{0.024, 0.024, 0.0};
+    real switch_gain [1:GROUPS] = '{1.0, 1.0, 1.0};
 
     function automatic real plusarg(input string name, input real value);
         real given;
@@ -50,6 +51,7 @@ module rhitap_model (
             cnode[g] = plusarg($sformatf("cnode_g%0d", g), cnode[g]);
             gout[g]  = plusarg($sformatf("gout_g%0d", g), gout[g]);
             carry[g] = plusarg($sformatf("carry_g%0d", g), carry[g]);
+            switch_gain[g] = plusarg($sformatf("switch_g%0d", g), switch_gain[g]);
         end
     end
 
@@ -130,17 +132,28 @@ module rhitap_model (
     // ------------------------------------------------------------------------
     // Exact for a held input: each steered pair relaxes towards
     // gm * vin / gout with the time constant (C + cnode) / gout.
+    // $realtime is read into a variable first, because inside an expression
+    // this simulator version truncates it to whole nanoseconds.
+    function automatic real seconds();
+        real elapsed;
+        elapsed = $realtime;
+        return elapsed * 1e-9;
+    endfunction
+
     function automatic void advance();
         real now, span, total, decay, rest;
-        now  = $realtime * 1e-9;
+        now  = seconds();
         span = now - last_time;
         if (span > 0.0)
             for (int g = 1; g <= GROUPS; g++)
                 if (target[g] != NONE) begin
                     total = cap + cnode[g];
-                    decay = $exp(-span * gout[g] / total);
-                    rest  = gm[g] * vin_held / gout[g];
-                    pair_v[target[g]] = rest + (pair_v[target[g]] - rest) * decay;
+                    if (gout[g] > 0.0) begin
+                        decay = $exp(-span * gout[g] / total);
+                        rest  = gm[g] * vin_held / gout[g];
+                        pair_v[target[g]] = rest + (pair_v[target[g]] - rest) * decay;
+                    end else
+                        pair_v[target[g]] += gm[g] * vin_held * span / total;
                 end
         last_time = now;
     endfunction
@@ -160,13 +173,15 @@ module rhitap_model (
         return NONE;
     endfunction
 
-    // Steer, read and clear open at the edge. Through the gap every group
-    // current goes to VREF with the dumped nodes.
+    // Steer, read and clear open at the edge, and each opening steer gate
+    // moves its pair by its switch gain. Through the gap every group current
+    // goes to VREF with the dumped nodes.
     function automatic void open_switches();
         for (int g = 1; g <= GROUPS; g++) begin
-            if (target[g] != NONE)
+            if (target[g] != NONE) begin
+                pair_v[target[g]] *= switch_gain[g];
                 node_v[g] = pair_v[target[g]];
-            else
+            end else
                 node_v[g] = 0.0;
             target[g] = NONE;
         end
