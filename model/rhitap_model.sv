@@ -22,17 +22,18 @@ module rhitap_model (
     // ------------------------------------------------------------------------
     // Every voltage is differential. gm is the group's current into one side
     // per volt of half the differential input, so a steered group moves its
-    // pair by gm * integral(vin) / (C + cnode). The plusargs (+gm_g1=45.4e-6
-    // and so on) set them at time 0.
+    // pair by gm * integral(vin) / (C + cnode). The defaults are the model
+    // bench's fit at tt on the extracted array, and the plusargs
+    // (+gm_g1=43.9e-6 and so on) set them at time 0.
     real cap         = 2.0e-12;   // integration capacitor, a side
-    real gap         = 1.44e-9;   // wide gap pulse, steer open, current to VREF
-    real cbus        = 51e-15;    // read bus and buffer input, a side
-    real buffer_gain = 0.975;
-    real gm    [1:GROUPS] = '{45.4e-6, 90.8e-6, 136.2e-6};
-    real cnode [1:GROUPS] = '{150e-15, 150e-15, 150e-15};
-    real gout  [1:GROUPS] = '{13e-9, 27e-9, 40e-9};
-    real carry [1:GROUPS] = '{0.024, 0.024, 0.0};
-    real switch_gain [1:GROUPS] = '{1.0, 1.0, 1.0};
+    real gap         = 1.53e-9;   // steer gates open, group currents to VREF
+    real cbus        = 80e-15;    // read bus and buffer input, a side
+    real buffer_gain = 0.977;
+    real gm          [1:GROUPS] = '{43.9e-6, 88.0e-6, 131.9e-6};
+    real cnode       [1:GROUPS] = '{171e-15, 169e-15, 164e-15};
+    real gout        [1:GROUPS] = '{18e-9, 43e-9, 66e-9};
+    real carry       [1:GROUPS] = '{-0.007, -0.019, 0.0};
+    real switch_gain [1:GROUPS] = '{1.0016, 1.0016, 1.0016};
 
     function automatic real plusarg(input string name, input real value);
         real given;
@@ -47,10 +48,10 @@ module rhitap_model (
         cbus        = plusarg("cbus", cbus);
         buffer_gain = plusarg("buffer_gain", buffer_gain);
         for (int g = 1; g <= GROUPS; g++) begin
-            gm[g]    = plusarg($sformatf("gm_g%0d", g), gm[g]);
-            cnode[g] = plusarg($sformatf("cnode_g%0d", g), cnode[g]);
-            gout[g]  = plusarg($sformatf("gout_g%0d", g), gout[g]);
-            carry[g] = plusarg($sformatf("carry_g%0d", g), carry[g]);
+            gm[g]          = plusarg($sformatf("gm_g%0d", g), gm[g]);
+            cnode[g]       = plusarg($sformatf("cnode_g%0d", g), cnode[g]);
+            gout[g]        = plusarg($sformatf("gout_g%0d", g), gout[g]);
+            carry[g]       = plusarg($sformatf("carry_g%0d", g), carry[g]);
             switch_gain[g] = plusarg($sformatf("switch_g%0d", g), switch_gain[g]);
         end
     end
