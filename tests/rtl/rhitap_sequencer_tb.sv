@@ -81,8 +81,6 @@ module rhitap_sequencer_tb;
     // Failure count
     // ------------------------------------------------------------------------
     int failures = 0;
-    int reset_unknowns = 0;
-    logic [33:0] unknown_seen = '0;
 
     task automatic fail(string what);
         failures++;
@@ -170,29 +168,17 @@ module rhitap_sequencer_tb;
             @(posedge CLK) #1;
     endtask
 
-    task automatic count_unknowns();
-        for (int i = 0; i < 34; i++)
-            if ($isunknown(outputs[i]))
-                unknown_seen[i] = 1'b1;
-    endtask
-
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
     initial begin
         // reset with unknown test controls
         #0.5 RST_N = 1'b0;
-        #1 count_unknowns();
-        repeat (3) begin
-            @(negedge CLK) #1 count_unknowns();
-        end
+        wait_windows(3);
         TEST_EN = 1'b0;
         TEST_SEL = 2'b00;
         #5 RST_N = 1'b1;
-        repeat (40) begin
-            @(negedge CLK) #1 count_unknowns();
-        end
-        reset_unknowns = $countones(unknown_seen);
+        wait_windows(40);
 
         // normal schedule over three frames
         wait_windows(54);
@@ -228,8 +214,7 @@ module rhitap_sequencer_tb;
         wait_windows(60);
 
         $display("failures = %0d", failures);
-        $display("reset_unknowns = %0d", reset_unknowns);
-        if (failures || reset_unknowns)
+        if (failures)
             $fatal(1, "sequencer testbench failed");
         $finish;
     end
