@@ -283,7 +283,7 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
-    real normal, tap[4], steady[4], value;
+    real normal, predicted, kept[1:3], tap[4], steady[4], value;
     logic [2:0] sweep[4] = '{3'b101, 3'b110, 3'b111, 3'b000};
 
     initial begin
@@ -299,8 +299,17 @@ module logic_tb;
             reversed_output($sformatf("test output of G%0d", sel), tap[sel]);
         end
 
+        // Normal mode sums the test-mode outputs of positions 0 to 4, each
+        // diluted by the node capacitance of every group that joins the pair
+        // after it. Carry and droop are below 0.3% at the model's defaults.
+        for (int g = 1; g <= 3; g++)
+            kept[g] = dut.cap / (dut.cap + dut.cnode[g]);
+        predicted = tap[1] * kept[2] * kept[3] * kept[2] * kept[1] + tap[2] * kept[3] * kept[2] * kept[1]
+                  + tap[3] * kept[2] * kept[1] + tap[2] * kept[1] + tap[1];
+
         $display("normal output %0.6f V, test outputs %0.6f %0.6f %0.6f V", normal, tap[1], tap[2], tap[3]);
-        $display("tap ratios %0.5f %0.5f, normal over G1 %0.5f", tap[2] / tap[1], tap[3] / tap[1], normal / tap[1]);
+        $display("tap ratios %0.5f %0.5f, normal over the test-mode sum %0.5f",
+                 tap[2] / tap[1], tap[3] / tap[1], normal / predicted);
         if (!(tap[1] > 0.0))
             fail($sformatf("test output of G1 is %g V", tap[1]));
         else begin
@@ -308,8 +317,8 @@ module logic_tb;
                 fail($sformatf("tap ratio 2 is %0.5f", tap[2] / tap[1]));
             if (!near(tap[3] / tap[1], 3.0, 0.03))
                 fail($sformatf("tap ratio 3 is %0.5f", tap[3] / tap[1]));
-            if (!near(normal / tap[1], 9.0, 0.9))
-                fail($sformatf("normal output is %0.5f times G1", normal / tap[1]));
+            if (!near(normal / predicted, 1.0, 0.01))
+                fail($sformatf("normal output is %0.5f of the test-mode sum", normal / predicted));
             if (!near(tap[0] / tap[1], 0.0, 0.01))
                 fail($sformatf("output with no group is %0.5f times G1", tap[0] / tap[1]));
         end
