@@ -220,8 +220,8 @@ module logic_tb;
         windows_since_fall = 0;
     end
 
-    // The first read window 0 of a pair is presented at the fourth edge, so
-    // the first fall comes within nine windows of release.
+    // last_read is first presented at the fourth edge after release, so
+    // SAMPLE first falls within nine windows of it.
     always @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
             falls              = 0;
