@@ -68,4 +68,4 @@ layout-png: layout
 	    -rd png=doc/rhitap_array_layout.png
 
 clean:
-	rm -rf build/rtl build/synth build/signoff build/layout
+	rm -rf build/rtl build/synth build/flow build/signoff build/layout

@@ -1,6 +1,6 @@
-* power.sp -- total power over one frame, sequencer as kit cells
+* power.sp -- total power over one frame, sequencer as routed kit cells
 .include fixture.sp
-.include ../build/synth/rhitap_sequencer_cells.spice
+.include ../build/flow/rhitap_sequencer_routed.spice
 
 * ----------------------------------------------------------------------------
 * Normal mode

@@ -1,15 +1,20 @@
 # ----------------------------------------------------------------------------
 # build.mk -- sequencer builds, included by the top Makefile
 # ----------------------------------------------------------------------------
-SEQUENCER_RTL   := rtl/rhitap_sequencer.sv
-SEQUENCER_SHELL := rtl/rhitap_sequencer_cosim.sv
-SEQUENCER_VVP   := build/rtl/rhitap_sequencer.vvp
-SEQUENCER_JSON  := build/synth/rhitap_sequencer.json
-SEQUENCER_CELLS := build/synth/rhitap_sequencer_cells.spice
+SEQUENCER_RTL          := rtl/rhitap_sequencer.sv
+SEQUENCER_SHELL        := rtl/rhitap_sequencer_cosim.sv
+SEQUENCER_VVP          := build/rtl/rhitap_sequencer.vvp
+SEQUENCER_JSON         := build/synth/rhitap_sequencer.json
+SEQUENCER_CELLS        := build/synth/rhitap_sequencer_cells.spice
+SEQUENCER_FLOW         := build/flow
+SEQUENCER_ROUTED       := $(SEQUENCER_FLOW)/results/sky130hd/rhitap_sequencer/base/6_final.v
+SEQUENCER_ROUTED_JSON  := $(SEQUENCER_FLOW)/rhitap_sequencer_routed.json
+SEQUENCER_ROUTED_CELLS := $(SEQUENCER_FLOW)/rhitap_sequencer_routed.spice
+TYPICAL_LIBERTY        := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: sequencer sequencer-cosim sequencer-synth sequencer-test
+.PHONY: sequencer sequencer-cosim sequencer-synth sequencer-routed sequencer-test
 
-sequencer: sequencer-cosim sequencer-synth
+sequencer: sequencer-cosim sequencer-synth sequencer-routed
 
 # ----------------------------------------------------------------------------
 # Icarus object for d_cosim
@@ -21,7 +26,7 @@ $(SEQUENCER_VVP): $(SEQUENCER_RTL) $(SEQUENCER_SHELL)
 	iverilog -g2012 -s rhitap_sequencer_cosim -o $@ $^
 
 # ----------------------------------------------------------------------------
-# Kit-cell netlist for the power bench
+# Kit-cell netlist of the synthesised sequencer
 # ----------------------------------------------------------------------------
 sequencer-synth: $(SEQUENCER_CELLS)
 
@@ -30,6 +35,21 @@ $(SEQUENCER_JSON): $(SEQUENCER_RTL) rtl/synth.tcl
 	yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
 
 $(SEQUENCER_CELLS): $(SEQUENCER_JSON) rtl/write_spice.py
+	python3 rtl/write_spice.py $< $@
+
+# ----------------------------------------------------------------------------
+# Routed netlist for the power bench
+# ----------------------------------------------------------------------------
+# The OpenROAD flow takes about three minutes on two threads.
+sequencer-routed: $(SEQUENCER_ROUTED_CELLS)
+
+$(SEQUENCER_ROUTED): $(SEQUENCER_RTL) $(wildcard flow/*) rhitap/flow.py
+	flow/run.sh $(SEQUENCER_FLOW)
+
+$(SEQUENCER_ROUTED_JSON): $(SEQUENCER_ROUTED)
+	yosys -q -p 'read_liberty -lib $(TYPICAL_LIBERTY); read_verilog $<; hierarchy -check -top rhitap_sequencer; splitnets -ports; write_json $@'
+
+$(SEQUENCER_ROUTED_CELLS): $(SEQUENCER_ROUTED_JSON) rtl/write_spice.py
 	python3 rtl/write_spice.py $< $@
 
 # ----------------------------------------------------------------------------
