@@ -30,6 +30,13 @@ export CORE_MARGIN        = 4
 export PLACE_DENSITY      = 0.55
 
 # ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+# Small buffers serve the 24 flops. The stock choice of clkbuf_16 cost about
+# 15 uW more at tt and 36 MHz (OpenSTA's report_power on the routed block).
+export CTS_BUF_LIST       = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
+# ----------------------------------------------------------------------------
 # Timing repair
 # ----------------------------------------------------------------------------
 # The stock repair after the tree is skipped and run again from the post-tree
