@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rhitap.toml
 
-.PHONY: all test typical signoff convergence crossed tables layout layout-png clean
+.PHONY: all test typical signoff convergence crossed tables layout layout-png plots clean
 
 all: sequencer layout
 
@@ -67,5 +67,16 @@ layout-png: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/rhitap_array.gds \
 	    -rd png=doc/rhitap_array_layout.png
 
+# ----------------------------------------------------------------------------
+# Datasheet plots (about 8 minutes, matplotlib)
+# ----------------------------------------------------------------------------
+# The alias plot reads the last `make signoff` run, so run that first.
+plots: all
+	$(SIGNOFF) sim $(CONFIG) buffer --corner ss_cold --out build/plots/buffer
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots/model
+	$(PYTHON) doc/plots/plot_buffer.py build/plots/buffer/spec/buffer/ss_cold doc/rhitap_buffer_step.png
+	$(PYTHON) doc/plots/plot_response.py build/plots/model/spec/model/tt doc/rhitap_model_response.png
+	$(PYTHON) doc/plots/plot_alias.py build/signoff/rhitap/spec/values.csv doc/rhitap_alias_corners.png
+
 clean:
-	rm -rf build/rtl build/synth build/flow build/signoff build/layout
+	rm -rf build/rtl build/synth build/flow build/signoff build/layout build/plots

@@ -109,6 +109,9 @@ set num_threads=1
 
 * -------------------------------------------------------------- settling ----
 tran 20p 300n
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(adcp) v(adcn) v(rdp) v(rdn)
 let t_read = 100.95n
 meas tran start_p find v(adcp) at=100.8n
 meas tran final_p find v(adcp) at=299n

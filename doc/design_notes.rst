@@ -385,3 +385,101 @@ The N top plates climbed the gap over the VSS plate while the P plates did
 not, so the N plates carried 28.7 fF against 20.1 fF, and CAP5N, beyond the
 plate's edge, 22.6 fF. Both routes now climb the gap and the plate reaches
 under the last one. All twelve extract at 28.4 to 28.9 fF.
+
+6 Model, logic bench and flow
+=============================
+
+6.1 Simulation time rounded in the model
+----------------------------------------
+
+Verilator 5.046 rounds ``$realtime`` to the time unit where it appears inside
+a real expression, so ``$realtime * 1e-9`` gave gaps of 0 or 2 ns and windows
+of 27 or 28 ns. An ideal filter with a gap then read 44 dB against 52.8 dB
+from numpy, and under a DC input the test-mode samples moved by up to 4%
+(161 failures in the logic bench). The model now reads ``$realtime`` into a
+real variable before scaling it, and the logic bench reads 0 failures.
+
+6.2 Array element as an inout argument
+--------------------------------------
+
+A task that took one group's parameters as an ``inout`` array element,
+indexed by the loop variable, returned gm as 0 under Verilator and the output
+as NaN. The model uses functions that return the value.
+
+6.3 Print step and run time of the model's block runs
+-----------------------------------------------------
+
+A 20 ps print step held ngspice's own step down, so one block run of 30
+windows would have taken about 15 minutes. A 1 ns print step, with the
+samples taken by interpolation away from the edges, brings both runs to about
+7 minutes at tt.
+
+6.4 Negative droop in the first fit
+-----------------------------------
+
+Fitted from the middle and end of each window alone, the droop came out
+negative. Each steer gate that opens moves its pair by about +0.16% of the
+pair's voltage (signal-dependent charge injection). The fit now takes a
+sample 0.1 ns before each edge as well, and the model carries a switch gain
+per group (1.0016 at tt).
+
+6.5 Input carried through the source resistance
+-----------------------------------------------
+
+The input settles through 1 kOhm after each step, so about 0.24% of one
+window's input reached the next, and it read as +4% of carry on G1. The fit
+now uses the measured mean of v(inp) - v(inn) over each steered interval.
+
+6.6 Fits that the schedule can't give
+-------------------------------------
+
+G3 always joins from a node that has been dumped for two windows, so its
+carry can't be measured under the normal schedule and is set to 0. A read
+that begins couples into the G3 pair (-0.25% of the pair being read and
++0.12% of the bus's previous value), because the read-bus lines run beside
+G3N in the channel. That term is fitted but left out of the model, because it
+scales every output sample alike and does not move the alias figure. Rounding
+the fitted gm to three digits moved the model's figure by 0.2 dB, so the
+bench passes every fitted value in full.
+
+6.7 What sets the model's alias figure
+--------------------------------------
+
+The model's figure at tt was 48.34 dB against 47.48 dB on the transistors
+(``signoff sim signoff/rhitap.toml model --corner tt``, the extracted array).
+With one effect removed at a time it read as below, so the dilution by the
+group nodes (164 to 171 fF each, about 8.4% of C, against the 3% budget) is
+the main loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Effect removed
+     - Model figure (dB)
+   * - None
+     - 48.34
+   * - Node capacitance set to 0
+     - 53.41
+   * - Carry set to 0
+     - 47.92
+   * - Node capacitances made equal
+     - 47.95
+   * - Switch gain set to 1
+     - 48.16
+   * - Droop set to 0
+     - 48.54
+   * - Read-bus sharing set to 0
+     - 48.33
+
+6.8 Clock tree and hold repair of the routed sequencer
+------------------------------------------------------
+
+The stock clock tree of clkbuf_16 cells took the power bench to 0.481 mW at
+tt. With the tree limited to clkbuf_2 and clkbuf_4 it reads 0.471 mW
+(``signoff sim signoff/rhitap.toml power --corner tt``), 24 uW over the Yosys
+netlist's 0.447 mW, for the tree, 38 port buffers and 19 hold buffers. The
+sequencer is clocked by the driver's CLKS, which lags CLK by 0.47 to 0.92 ns
+(driver bench). The SDC takes the largest lag off the setup window and gives
+hold no credit for it, so hold is about 0.5 ns harder than needed at ff_hot
+and the repair adds the hold buffers. Hold slack is 0.148 ns at the fast
+corner (``signoff sim signoff/rhitap.toml flow``).

@@ -14,8 +14,7 @@ architecture, all sections) against the specification, made before any
 circuit was built, by hand and with charge-conservation models of the
 schedule. No circuit was simulated in that review. Each finding has the
 failing case, its severity, the fix taken into the architecture and the test
-or run that covers it here. A cover marked *later* names the part of the
-design that will bring it.
+or run that covers it here.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +43,8 @@ design that will bring it.
      - Cell output resistance of 12 MOhm or more a side at ff_hot.
      - Rows tap2_ratio, tap3_ratio and alias_rejection at ff_hot. The gm_cell
        bench prints the output resistance at each corner (section 2). The
-       model's output conductance from a block run is *later* (model).
+       model bench fits each group's output conductance from its block runs
+       (18 to 66 nS at tt).
    * - R3
      - The G3 node carries four more cell drains than G1. Read over both
        positions of a group, tap 3 reads about -0.7%.
@@ -53,8 +53,8 @@ design that will bring it.
        position into a capacitor at VREF. G1 and G2 are padded with dummy
        loads so the three nodes agree within 4 fF.
      - Rows tap2_ratio and tap3_ratio at every corner. The array_cap bench
-       gives the schematic node capacitances (section 2). The extracted ones
-       are *later* (array layout).
+       gives the schematic node capacitances (section 2), and the extracted
+       ones are in the design notes, section 5.2.
    * - R4
      - With 0.5% systematic error and a sigma of 0.3%, ten samples all stay
        within 1% with a probability of only 0.49 to 0.61.
@@ -115,7 +115,10 @@ design that will bring it.
      - The node return of R1, and a model carrying each group's
        transconductance, node capacitance and output conductance from block
        runs.
-     - Row model_alias and the model agreement goal, *later* (model).
+     - Row model_alias and the goal model_agreement_db. The model bench
+       (``signoff sim signoff/rhitap.toml model --corner tt``, extracted
+       array) read 48.34 dB against 47.48 dB on the transistors, 0.86 dB
+       apart; the node dilution is the main loss (design notes, section 6.7).
 
 The follower shifts the level by one VGS, so the ADC sees a common mode near
 0.5 V. This is not a fault. Row output_cm is taken on the capacitor pair at
@@ -143,8 +146,11 @@ circuit. The findings below came from it. No requirement was eased.
        in the driver takes them at the edge that opens the window, clocked
        two stages after the node that starts the gap pulses.
      - Rows driver_gap_lead and driver_gap_trail (driver bench) at every
-       corner, and at ten crossed corners by ``make crossed``. The flow's
-       slack rows against the flops' setup and hold are *later* (flow).
+       corner, and at ten crossed corners by ``make crossed``. Rows
+       flow_setup_slack and flow_hold_slack hold the routed sequencer's
+       phases to the flops' window as output delays; the flow bench
+       (``signoff sim signoff/rhitap.toml flow``, slow and fast Liberty with
+       a 5% derate) read 21.50 ns of setup slack and 0.148 ns of hold slack.
    * - S2
      - With two discarded samples, a reversal or a TEST_SEL change leaves kept
        readings of the old polarity or group, and out3/out1 reads 1.
@@ -153,8 +159,8 @@ circuit. The findings below came from it. No requirement was eased.
        TEST_SEL or input polarity. The tap procedure refuses fewer unless the
        caller states that its changes are timed against the frame.
      - The discard tests in tests/test_taps.py, and the taps bench, which
-       prints the SAMPLE falls it keeps. The datasheet's statement is *later*
-       (datasheet).
+       prints the SAMPLE falls it keeps. The datasheet states the rule
+       (section 5.3).
    * - S3
      - SAMPLE fell on the edge that switches the read gates, so an ADC that
        opens its switch 2 ns later takes about 21% of the next step.

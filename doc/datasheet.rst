@@ -1,0 +1,435 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst -- Rhitap decimating anti-alias filter, datasheet
+.. ---------------------------------------------------------------------------
+
+==================================================
+Rhitap charge-domain decimating anti-alias filter
+==================================================
+
+1 Description
+=============
+
+Rhitap is the anti-alias filter and decimator of the baseband I path of a
+2.4 GHz Bluetooth Low Energy receiver, in SKY130 at 1.8 V. It takes the
+differential output of a passive mixer at a 0.9 V common mode, integrates it
+in 27.8 ns windows of a 36 MHz clock and hands 12 MS/s to the ADC.
+
+Twelve degenerated nfet_01v8_lvt transconductor cells are grouped 2, 4 and 6
+as the weights 1, 2 and 3 (G1, G2, G3). Transmission gates steer the group
+currents onto six rotating pairs of 2 pF cap_mim_m3_1 capacitors, so each pair
+integrates the taps 1, 2, 3, 2, 1 over five consecutive windows. The response
+is H(z) = (1 + z^-1 + z^-2)^2 at 36 MS/s times the sinc of the integration
+window. Every third window one pair is read through a flipped-voltage-follower
+buffer per side into the ADC's sampling capacitor, so the output rate is
+12 MS/s, and the double zeros at 12 and 24 MHz fall on the bands that fold
+onto the channel. A pair is held at VREF by its clear gate until it starts
+again.
+
+A sequencer in SystemVerilog makes the 33 switch phases from CLK. It presents
+the phases of the next window, and one flop per phase in the driver block
+retimes them at the edge that opens the window. For a gap of 0.5 to 1.5 ns
+after every rising CLK edge the driver dumps every group node to VREF, so no
+charge is carried from one capacitor to the next.
+
+The block diagram is shown below.
+
+::
+
+   INP,INN --+--> G1 (2 cells) --+                 +--> C0..C5, P and N --> read gates --+--> buffer P --> OUTP
+             +--> G2 (4 cells) --+--> steer gates -+                                     +--> buffer N --> OUTN
+             +--> G3 (6 cells) --+        |        +--> dump gates to VREF    clear gates to VREF
+                                          |
+   IBIAS --> bias --> tails, loads,    driver, gap <-- sequencer <-- CLK, RST_N, TEST_EN, TEST_SEL    SAMPLE --> ADC
+                      buffer currents
+
+2 Pins
+======
+
+The pins of the top cell ``rhitap`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - Supply
+     - 1.8 V supply and ground
+   * - INP, INN
+     - Analog in
+     - Differential input from the mixer, 0.9 V common mode
+   * - OUTP, OUTN
+     - Analog out
+     - Buffered differential output to the ADC's sampling capacitors
+   * - VREF
+     - Analog in
+     - 0.9 V reference for the dump, clear and common mode of the pairs
+   * - IBIAS
+     - Analog in
+     - 10 uA bias current into the pin
+   * - CLK
+     - Digital in
+     - 36 MHz window clock
+   * - RST_N
+     - Digital in
+     - Reset, active low, asserted asynchronously and released through two
+       synchronising flops
+   * - TEST_EN
+     - Digital in
+     - Test mode: one group at a time, one window per sample
+   * - TEST_SEL1, TEST_SEL0
+     - Digital in
+     - Group selected in test mode (1 to 3)
+   * - SAMPLE
+     - Digital out
+     - ADC sampling strobe, the ADC samples at its falling edge
+
+3 Operating conditions
+======================
+
+The filter is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - Temperature (C)
+     - -20
+     - 27
+     - 85
+   * - CLK frequency (MHz)
+     -
+     - 36
+     -
+   * - Input common mode (V)
+     -
+     - 0.9
+     -
+   * - Source resistance, each side (kOhm)
+     -
+     - 1
+     -
+   * - VREF (V)
+     -
+     - 0.9
+     -
+   * - IBIAS (uA)
+     -
+     - 10
+     -
+   * - ADC sampling capacitor, each side (pF)
+     -
+     - 1
+     -
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The gain
+and driver rows also run at -20 C and 85 C at each corner.
+
+4 Performance
+=============
+
+4.1 Results
+-----------
+
+The figures below are the worst over the corners of one run of ``.ci/run`` on
+a clean clone, which runs ``signoff run signoff/rhitap.toml`` and ``signoff
+run signoff/array.toml``. The netlist column says which view of the circuit
+made the figure. "Extracted" means the array from its drawn layout
+(capacitance only) with the bias, driver, buffer and sequencer as schematic
+netlists. "Schematic" means a block bench on schematic netlists. "Model" is
+the real-number model with its parameters fitted to block runs of the bias,
+extracted array, driver and buffers at the corner, and "routed" is the
+sequencer after the OpenROAD flow at its slow and fast Liberty corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 12 14 12 15
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Netlist
+     - Bench
+   * - Alias rejection, 0.5 MHz over 11.5 MHz (dB)
+     - 40 min
+     - 46.77
+     - ff_hot
+     - extracted
+     - alias
+   * - Alias rejection at tt (dB)
+     - 40 min
+     - 47.48
+     - tt
+     - extracted
+     - alias
+   * - Alias rejection, six mismatch samples (dB, stretch)
+     - 46 min
+     - 47.15
+     - tt
+     - extracted
+     - alias
+   * - Tap ratio 2 error, test mode (%)
+     - 1 max
+     - 0.088
+     - ss_cold
+     - extracted
+     - taps
+   * - Tap ratio 3 error, test mode (%)
+     - 1 max
+     - 0.046
+     - ff_hot
+     - extracted
+     - taps
+   * - Tap ratio 2 error, ten mismatch samples (%)
+     - 1 max
+     - 0.574
+     - tt
+     - extracted
+     - taps
+   * - Tap ratio 3 error, ten mismatch samples (%)
+     - 1 max
+     - 0.505
+     - tt
+     - extracted
+     - taps
+   * - Tap ratio 3 error, array alone (%)
+     - 1 max
+     - 0.295
+     - ss_cold
+     - extracted
+     - array_taps
+   * - IM3, 0.5 and 0.75 MHz at 25 mV peak each (dBc)
+     - -45 max
+     - -53.58
+     - ff_hot
+     - extracted
+     - im3
+   * - Conversion gain at 0.5 MHz (dB)
+     - 9 to 15
+     - 9.54 to 14.43
+     - ss_cold 85 C, ff_hot -20 C
+     - extracted
+     - gain
+   * - Conversion gain at tt and 27 C (dB)
+     - 9 to 15
+     - 12.01
+     - tt
+     - extracted
+     - gain
+   * - Gain rise and fall against tt (dB)
+     - 3 max
+     - 2.42 and 2.47
+     - all
+     - extracted
+     - gain
+   * - Common mode of the pair at readout (V)
+     - 0.75 to 1.05
+     - 0.853 to 0.935
+     - ff_hot, ss_cold
+     - extracted
+     - alias
+   * - Buffer settling to 0.5% into 1 pF (ns)
+     - 60 max
+     - 39.2
+     - ss_cold
+     - schematic
+     - buffer
+   * - Buffer loop phase margin (deg)
+     - 45 min
+     - 68.9
+     - tt
+     - schematic
+     - buffer
+   * - Total power (mW)
+     - 0.6 max
+     - 0.471
+     - tt
+     - extracted, routed
+     - power
+   * - Input-referred noise at 0.5 MHz, .noise estimate (nV/rtHz, stretch)
+     - 50 max
+     - 56.1 (missed)
+     - ff_hot
+     - extracted
+     - noise
+   * - Gap of the dump gates (ns)
+     - 0.5 to 1.5
+     - 0.530 to 1.146
+     - ff_hot -20 C, ss_cold 85 C
+     - schematic
+     - driver
+   * - Least break-before-make or gap margin (ns)
+     - 0 min
+     - 0.101
+     - ff_hot 85 C
+     - schematic
+     - driver
+   * - Destination and SAMPLE failures of the sequencer through the driver
+     - 0 max
+     - 0
+     - tt
+     - schematic
+     - sequencer
+   * - Model alias rejection, block runs at tt (dB)
+     - 40 min
+     - 48.34
+     - tt
+     - model
+     - model
+   * - Model against the transistors at tt (dB)
+     - 3 max
+     - 0.86
+     - tt
+     - model
+     - model, alias
+   * - Logic bench failures, reset unknowns
+     - 0 max
+     - 0 and 0
+     - none
+     - model, RTL
+     - logic
+   * - Routing and antenna violations of the sequencer
+     - 0 max
+     - 0
+     - slow, fast
+     - routed
+     - flow
+   * - Setup and hold slack of the sequencer, 5% derate (ns)
+     - 0 min
+     - 21.50 and 0.148
+     - slow, fast
+     - routed
+     - flow
+
+The noise figure is an estimate from ``.noise`` of the array with every group
+node held at VREF, because ngspice has no periodic noise analysis. It misses
+the stretch figure of 50 nV/rtHz.
+
+4.2 Frequency response
+----------------------
+
+The response of the real-number model with its parameters from the block
+runs at tt is compared with the ideal (1 + z^-1 + z^-2)^2 with the window's
+sinc below.
+
+.. image:: rhitap_model_response.png
+
+The plot is generated by doc/plots/plot_response.py from ``signoff sim
+signoff/rhitap.toml model --corner tt``. The model meets the ideal within
+0.57 dB below 6 MHz, and the loss there comes mostly from the read bus, which
+keeps part of the previous sample. The notches at 12 and 24 MHz reach about
+-55 and -60 dB, set by the dilution of the charge into the group nodes. The largest
+departure, -26 dB near 38 MHz, is the window's own sinc null, which lies at
+38 MHz because the groups are steered for 26.2 ns of each 27.8 ns window.
+
+4.3 Alias rejection at each corner
+----------------------------------
+
+The alias rejection of the whole circuit at each corner and in the six
+mismatch samples of the same CI run is plotted below (generated by
+doc/plots/plot_alias.py from that run's spec/values.csv).
+
+.. image:: rhitap_alias_corners.png
+
+4.4 Buffer step
+---------------
+
+The step of the read buffer into the ADC's 1 pF at ss_cold is plotted below
+(generated by doc/plots/plot_buffer.py from ``signoff sim
+signoff/rhitap.toml buffer --corner ss_cold``). The falling side settles to
+0.5% in 39.2 ns of the 68 ns before SAMPLE falls.
+
+.. image:: rhitap_buffer_step.png
+
+The buffer shifts the level by one VGS, so the common mode on the ADC's
+capacitors is 0.35 V at tt, 0.29 V at ss_cold and 0.41 V at ff_hot (buffer
+bench, same CI run), while the common mode of
+the pairs at readout is 0.85 to 0.94 V.
+
+5 Timing
+========
+
+5.1 Clock and windows
+---------------------
+
+All phases move at the rising edge of CLK. Capacitor pair k starts at window
+3k of an 18-window frame, integrates windows 3k to 3k+4 at the tap positions
+0 to 4 (G1 at 0 and 4, G2 at 1 and 3, G3 at 2), is read in windows 3k+5 to
+3k+7 and is cleared to VREF from window 3k+8 until it starts again. No output
+marks window 0.
+
+5.2 SAMPLE
+----------
+
+SAMPLE rises with the read gate of a pair at the start of window 3k+5 and
+falls at the falling CLK edge of window 3k+7, 2.5 windows (about 69 ns) later and
+13.9 ns before the read gates change. The ADC's sampling capacitor tracks the
+output from the rise of SAMPLE and samples it at the fall. It must track
+again at the next rise, 13.9 ns after the fall, so an ADC that converts for
+longer than 13.9 ns must alternate two sampling capacitors.
+
+5.3 Reset and test mode
+-----------------------
+
+RST_N is asserted asynchronously and released through two flops, and window
+0 reaches the switches at the fourth rising CLK edge after the release. TEST_EN
+and TEST_SEL pass through two synchronising flops and take effect at the
+first window 0 that follows them by two edges.
+
+The first samples after a change are not valid. A pair is sampled about eight
+windows after it starts, no output marks window 0, and the read bus keeps
+about 2.5% of the previous sample. The twelve samples (two frames) that follow
+reset or any change of TEST_EN, TEST_SEL or input polarity must therefore be
+discarded. A tester that times its changes against the frame by counting
+clocks from reset may discard fewer and must state which samples it keeps.
+
+6 Test-mode procedure
+=====================
+
+In test mode only the selected group steers, and only at its first position,
+into a pair that holds VREF. Each sample is then one window of one group, so
+tap ratio 2 is out2/out1 and tap ratio 3 is out3/out1. The procedure is:
+
+1. Apply a DC differential input (100 mV was used on the benches).
+2. Set TEST_EN and TEST_SEL = 1, discard twelve samples and record the next
+   samples. Reverse the input, discard twelve and record again.
+3. Repeat step 2 with TEST_SEL = 2 and TEST_SEL = 3.
+4. Run ``python3 -m rhitap.taps READINGS`` on the readings (one line a sample,
+   ``GROUP POLARITY VALUE``). It removes the offsets by the reversed input,
+   forms the two ratios and prints PASS when both are within 1% of 2 and 3.
+
+7 Power
+=======
+
+The whole circuit takes 0.471 mW from VDD and VREF at tt (power bench, one
+frame with a 0.5 MHz input, the sequencer as kit cells from its routed
+netlist with the clock tree and the hold buffers). The
+driver block alone takes 137.5 uW at tt in its block bench, above its
+100 uW budget. The power of the other blocks was not measured on its own.
+
+8 Layout
+========
+
+The transconductor array, the six capacitor pairs and their steer, dump,
+read and clear gates are drawn as one matched array of 288.5 um by 269.3 um
+(77,699 um2) by layout/rhitap_array.py. It has zero DRC errors in KLayout's
+and Magic's decks and matches its schematic in netgen (``signoff run
+signoff/array.toml``). The bias, driver, buffer and sequencer are not drawn
+with the array. The sequencer is placed and routed on its own by the OpenROAD
+flow in flow/ on sky130hd, in 68.2 um by 68.2 um with 1,757 um2 of cells
+(24 flops, 51% utilisation). The picture below is generated by
+layout/plot_layout.py.
+
+.. image:: rhitap_array_layout.png

@@ -21,6 +21,9 @@ at 12 and 24 MHz fall on the bands that fold onto the channel.
                     buffer currents
 ```
 
+The datasheet, with pins, timing, the test-mode procedure and plots of the
+response, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## 1 Results
 
 The table below is signoff's spec/table.md from `signoff run
@@ -122,8 +125,11 @@ PASS is signed off. SIGNOFF OPEN means that everything failing is on the
 pending list.
 
 The build and benches also use ngspice 45 (with XSPICE and d_cosim), Icarus
-Verilog 13, Yosys with read_slang, Python 3 with NumPy, gdstk and pytest,
-KLayout for the layout picture, and the sky130A PDK under PDK_ROOT.
+Verilog 13, Verilator 5.046 (model and logic bench), Yosys with read_slang,
+OpenROAD with the OpenROAD-flow-scripts under FLOW_HOME (the sequencer's
+layout), Python 3 with NumPy, gdstk and pytest, KLayout for the layout
+picture, matplotlib for the datasheet's plots, and the sky130A PDK under
+PDK_ROOT.
 
 ## 4 Files
 
@@ -140,7 +146,8 @@ The repository is laid out as below.
 | layout/ | gdstk script of the array and the script of its picture |
 | tests/ | Unit tests, the sequencer testbench, test inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | Sign-off configuration, the copied limits and the pending list |
-| doc/ | Design review, design notes and the layout picture |
+| flow/ | OpenROAD flow configuration, constraints and script of the sequencer |
+| doc/ | Datasheet and its plot scripts, design review, design notes and the pictures |
 
 ## 5 Simulation time
 
