@@ -310,16 +310,26 @@ that follow one of the same polarity.
 4.4 Noise over the stretch figure
 ---------------------------------
 
-The noise estimate is 69.4 nV/rtHz at tt and 70.0 at ff_hot against the
-stretch figure of 50 and the budget of about 30 (Rhitap architecture,
-section 4). Split by the
-combination in rhitap/noise.py, the tt run of ``signoff run
-signoff/rhitap.toml`` gives 55.6 nV/rtHz from the cells' output noise
-currents, 41.0 from the buffer pair's noise sampled over its whole band into
-the 1 pF load, and 6.9 from kT/C of the cleared pair. Referred to the input,
-one G1 group alone is 81 nV/rtHz, well above its degeneration resistor's
-thermal noise, so the loads and tail sources of the cells are the likely
-next place to look. This is not fixed yet.
+The noise bench reads 55.2, 54.1 and 56.1 nV/rtHz at tt, ss_cold and ff_hot
+against the stretch figure of 50 (``signoff sim signoff/rhitap.toml noise
+--corner tt,ss_cold,ff_hot``). By the combination in rhitap/noise.py the
+cells give 43.5 nV/rtHz at ff_hot, the buffer pair 35.0 and kT/C 6.1. A
+.noise run of one cell puts 52% of its 89.7 nV/rtHz at tt in the tail
+sources, 25% in the PMOS loads, 15% in the degeneration and 8% in the input
+pair. Three changes were run on the schematic (``--schematic``) with the
+bias mirrors following:
+
+1. Tails and IBIAS mirrors at L = 8 read 51.5, 50.1 and 53.2.
+2. PMOS loads at L = 4 read 53.4, 52.1 and 54.8.
+3. A 20 kOhm res_high_po under each tail (w = 1, l = 60) read 48.5, 46.4 and
+   50.8, or 46.8, 44.5 and 49.3 with the longer loads of the second.
+
+In every case the gm_cell bench holds Gm within 0.6% and 12.5 MOhm or more
+at 0.65 V at ff_hot. The third leaves the tail about 0.23 V at ss_cold. The
+floor is then set by the degeneration resistor and the buffer pair, which no
+cell change reaches. None is taken, because a new cell must be drawn into
+the array and rerun through the whole circuit at every corner, and neither
+was done.
 
 4.5 Taps bench stopped on the extracted array
 ---------------------------------------------
