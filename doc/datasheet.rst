@@ -402,7 +402,7 @@ In test mode only the selected group steers, and only at its first position,
 into a pair that holds VREF. Each sample is then one window of one group, so
 tap ratio 2 is out2/out1 and tap ratio 3 is out3/out1. The procedure is:
 
-1. Apply a DC differential input (100 mV on the benches), assert TEST_EN
+1. Apply a DC differential input (50 mV on the taps bench), assert TEST_EN
    with TEST_SEL = 1, and record every sample from then on, one line each as
    ``GROUP POLARITY VALUE`` (the TEST_SEL group, + or - for the input
    polarity, and the differential output in volts).
