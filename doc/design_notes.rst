@@ -396,6 +396,23 @@ not, so the N plates carried 28.7 fF against 20.1 fF, and CAP5N, beyond the
 plate's edge, 22.6 fF. Both routes now climb the gap and the plate reaches
 under the last one. All twelve extract at 28.4 to 28.9 fF.
 
+5.4 Group node capacitance over budget
+--------------------------------------
+
+At tt the group nodes carry 145 to 155 fF on the extracted array, and 161 to
+172 fF when the two sides move apart, because the 17 to 18 fF between the P
+and N lines then counts twice (``signoff sim signoff/rhitap.toml array_cap
+--corner tt``). The wiring was 131 to 153 fF in the first drawing of section
+5.2 and is 102 to 112 fF in the second. The devices add 44 fF. The cell
+outputs and their idle copies give 20.7 fF, the six steer gates 16.9 fF and
+the dump gate 6.3 fF, and the idle copies only bring G1 and G2 up to G3. The
+60 fF budget then leaves 16 fF for wiring, a seventh of the present figure,
+so only group lines a fraction of their present length could reach it. Steer
+gates of half the width (1/0.15 and 1/0.35), put into the extracted netlist,
+lower the nodes by 8.3 fF but reach 12.7 kOhm at ss_cold against 5.7 kOhm,
+and tap 3 reads 1.07% there against 0.30% (array_taps bench). They are not
+taken, and were neither drawn nor run through the whole circuit.
+
 6 Model, logic bench and flow
 =============================
 
