@@ -267,3 +267,21 @@ R3, extracted. The group nodes extract at 148.2 to 148.7 fF (P side) and
 about 9 fF heavier than its P node, which is common to the three groups and
 so no tap error. The nodes are 7.8% of C against the 3% budget, which costs
 the 1.7 dB of gain of the design notes, section 1.9.
+
+The model and the flow then cover R11 and S1.
+
+R11. ``signoff sim signoff/rhitap.toml model --corner tt`` simulates the bias,
+the extracted array, the driver and the buffers under the normal schedule,
+fits each group's transconductance, node capacitance, output conductance,
+carry and switch gain, and runs the real-number model under Verilator. It
+reads 48.34 dB against the 47.48 dB of the transistors (function_tt), so the
+goal model_agreement_db is 0.86 dB against 3. With the node capacitances set
+to 0 the model reads 53.41 dB, which is the loss the finding foresaw.
+
+S1. ``signoff sim signoff/rhitap.toml flow`` routes the sequencer through the
+stock OpenROAD flow on sky130hd at the slow and fast Liberty corners with a
+5% derate. Its SDC holds every phase to the window in which the driver's
+flops take it (CLK+0.28 to CLK+0.87 ns over both corners, each end widened
+by 0.1 ns), with the sequencer's own clock taken as up to 0.92 ns late for
+setup and as early as CLK for hold. It reads 0 routing and antenna
+violations, 21.50 ns of setup slack (slow) and 0.148 ns of hold slack (fast).
