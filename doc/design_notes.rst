@@ -265,8 +265,24 @@ the retimed phases must settle inside it with margin (gap_trail_ns 0.38 ns at
 tt). It gives no gain back. The driver takes 137.5 uW at tt against its
 100 uW budget, because the wide pulse toggles every read and clear gate that
 is on, and the whole circuit 0.440 mW (``signoff sim signoff/rhitap.toml
-power --corner tt``), inside the specification's 0.6 mW. Neither is fixed.
-Two taps fewer in the pulse line would trim the wide pulse by about 0.2 ns.
+power --corner tt``), inside the specification's 0.6 mW.
+
+Three changes were run on the driver bench (``signoff sim signoff/rhitap.toml
+driver --corner tt``) against 136.1 and 140.6 uW at -20 and 85 C:
+
+1. Two taps fewer in the pulse line trim the wide pulse from 1.38 to 1.20 ns
+   but save only 1.0 uW, because each gate toggles once a pulse whatever its
+   length, and the gap falls to 0.564 ns.
+2. Read and clear drivers at half width save 4.6 uW.
+3. An AOI21 fed back from ENB in place of the read and clear NOR holds a gate
+   open only if it was open when WIDE rose, so a gate that stays closed is
+   not pulsed. It gives 112.4 and 116.6 uW at tt, 139.5 and 154.5 uW at
+   ff_hot (168.6 and 183.3 uW before) and 89.6 and 91.5 uW at ss_cold
+   (``--corner ff_hot`` and ``--corner ss_cold``), with every driver row met.
+
+None is taken, because none meets 100 uW at tt, the AOI21 departs from the
+nested pulses of Rhitap architecture, section 3, and a driver change must be
+rerun through the whole circuit at every corner, which was not done.
 
 4 Benches
 =========
