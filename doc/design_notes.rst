@@ -380,6 +380,8 @@ bus and gate lines) instead of per piece, and a shorter alias record, two
 periods of the 0.5 MHz tone instead of 4.66 us. The wall times of that run
 set the benches' time-outs at twice or more (alias and IM3 75 minutes,
 sequencer 55, gain 25).
+With the model, logic and flow benches and the four faults added, one CI
+run took 117 minutes (``.ci/run`` on a clean clone, README, section 5).
 
 5 Array layout
 ==============

@@ -27,23 +27,23 @@ response, is [doc/datasheet.rst](doc/datasheet.rst).
 ## 1 Results
 
 The table below is signoff's spec/table.md from `signoff run
-signoff/rhitap.toml` in one run of `.ci/run` on a clean clone, at the corners
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high)
-and ff_hot (ff, 1.98 V, 85 C, low). The Where column gives the corner of the
-worst figure. The gain and driver rows run at -20 C and 85 C at each corner,
-and the mismatch rows at tt with fixed seeds.
+signoff/rhitap.toml` in one run of `.ci/run` on a clean clone of commit
+673d88a, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The Where
+column gives the corner of the worst figure. The gain and driver rows run at
+-20 C and 85 C at each corner, and the mismatch rows at tt with fixed seeds.
 
 Every whole-circuit row (alias, gain, IM3, taps, common mode and power)
 simulates the array from its extracted layout (capacitance only), with the
-bias, driver, buffer and sequencer as schematic netlists. The noise bench
+bias, driver, buffer and sequencer as schematic netlists. The power bench
+takes the sequencer as kit cells from its routed netlist. The noise bench
 also uses the extracted array. The buffer, driver and sequencer rows are
-block benches on schematic netlists. signoff's Status column says "on the
-schematic" whenever any block of a run is a schematic.
-
-Every row in the table comes from that one run. The taps bench integrates
-with the Gear method and a 1 TOhm shunt on every node (design notes, section
-4.5); an earlier CI run without them stopped at tt and in two mismatch
-samples.
+block benches on schematic netlists. The model row comes from the
+real-number model, fitted to block runs of the bias, extracted array, driver
+and buffers at tt. The logic rows simulate the RTL and the model, and the
+flow rows come from the OpenROAD flow of the sequencer at its slow and fast
+Liberty corners. signoff's Status column says "on the schematic" whenever
+any block of a run is a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,14 +59,14 @@ samples.
 | Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.85272 | V | ff_hot | 0.85272 | 0.93528 | met on the schematic |
 | Buffer settling to 0.5% into 1 pF | at most 60 | 39.162 | ns | ss_cold | 28.188 | 39.162 | met on the schematic |
 | Phase margin of the buffer loop | at least 45 | 68.884 | deg | tt | 68.884 | 71.523 | met on the schematic |
-| Total power, sequencer included | at most 0.6 | 0.44713 | mW | tt | 0.44713 | 0.44713 | met on the schematic |
+| Total power, sequencer included | at most 0.6 | 0.47071 | mW | tt | 0.47071 | 0.47071 | met on the schematic |
 | Input-referred noise at 0.5 MHz, .noise estimate (stretch) | at most 50 | 56.121 | nV/rtHz | ff_hot | 54.133 | 56.121 | missed on the schematic (stretch) |
-| Model alias rejection from block runs at typical | at least 40 |  | dB |  |  |  | not measured |
-| Self-checking sequencer bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and antenna violations of the sequencer layout | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model alias rejection from block runs at typical | at least 40 | 48.338 | dB | tt | 48.338 | 48.338 | met on the schematic |
+| Self-checking sequencer bench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and antenna violations of the sequencer layout | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 21.5 | ns | tt | 21.5 | 21.5 | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1477 | ns | tt | 0.1477 | 0.1477 | met |
 | Dump gates closed in each gap | at least 0.5, at most 1.5 | 0.53026 | ns | ff_hot temp=-20 | 0.53026 | 1.1461 | met on the schematic |
 | Gap start to the first retimed phase that moves | at least 0 | 0.10113 | ns | ff_hot temp=85 | 0.10113 | 0.29678 | met on the schematic |
 | Last retimed phase settled to the end of the gap | at least 0 | 0.22594 | ns | ff_hot temp=-20 | 0.22594 | 0.59514 | met on the schematic |
@@ -80,11 +80,15 @@ samples.
 | Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.431 | dB | ff_hot temp=-20 | 9.5395 | 14.431 | met on the schematic |
 | Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 12.009 | dB | tt | 12.009 | 12.009 | met on the schematic |
 
-That run of `signoff run signoff/rhitap.toml` ended SIGNOFF OPEN: what fails
-(the rows not measured, the model agreement goal, the noise stretch figure
-and the parts not built yet) is on signoff/pending, and the planted buffer
-fault failed both of its rows (stability and settling). The noise figure is
-an estimate from .noise, because ngspice has no periodic noise analysis.
+That run of `signoff run signoff/rhitap.toml` ended SIGNOFF PASS. The goals
+read model_agreement_db 0.86 dB, gain_rise_db 2.42 dB and gain_fall_db
+2.47 dB against 3 dB each. Each of the four planted faults failed its row:
+the buffer's shunt device (stability 20.2 deg at ss_cold, settling 68.1 ns
+at ff_hot), a test select decoded from the wrong bit in the sequencer (746
+failures of the logic bench) and one G3 cell drawn on the G2 lines (model
+alias rejection 21.7 dB). The noise figure, an estimate from .noise because
+ngspice has no periodic noise analysis, misses its stretch figure of 50
+nV/rtHz and is on signoff/pending.
 
 `signoff run signoff/array.toml` ends SIGNOFF PASS in the same CI run: zero
 DRC errors in KLayout's and Magic's decks, an LVS match in netgen, the
@@ -107,7 +111,9 @@ draws the array into build/layout/rhitap_array.gds, `make layout-png`
 redraws doc/rhitap_array_layout.png, `make crossed` runs the block benches
 at the crossed corners of benches/crossed.toml, `make convergence` repeats
 the tolerance study of the alias and taps benches, and `make tables`
-regenerates the gm/ID tables in sizing/tables.
+regenerates the gm/ID tables in sizing/tables. `make plots` reruns the
+buffer bench at ss_cold and the model bench at tt and redraws the
+datasheet's plots, the alias plot from the last `make signoff`.
 
 The array is signed off on its own by signoff/array.toml (DRC in KLayout's
 and Magic's decks, LVS in netgen, and the tap-3 row on its extraction), and
@@ -151,24 +157,27 @@ The repository is laid out as below.
 
 ## 5 Simulation time
 
-One run of `.ci/run` on a clean clone took 112 minutes of wall time on 8
-cores with the array extracted, alone on the machine, against the 30 minutes
-aimed at. The cause is in the design notes, section 4.6. The wall minutes of
-the runs in that CI run are listed below, with at most eight single-thread
-ngspice runs on the 8 cores at a time.
+The run of `.ci/run` above took 117 minutes of wall time on 8 cores with the
+array extracted, alone on the machine, against the 30 minutes aimed at. The
+cause is in the design notes, section 4.6. The wall minutes of the runs in
+that CI run are listed below, with at most eight single-thread ngspice runs
+on the 8 cores at a time.
 
 | Bench | Wall minutes |
 |---|---|
-| alias | 31.8 at tt, 29.9 to 36.0 over the corners and mismatch samples |
-| im3 | 33.7 at tt, up to 36.7 at ss_cold |
-| sequencer | 25.9 at tt |
-| taps | 15.5 at tt, 15.1 to 16.1 over the corners and samples |
-| power | 9.1 at tt |
-| gain | 7.7 at tt and 27 C, up to 10.7 at ff_hot and -20 C |
-| driver | 6.3 at tt and -20 C |
-| buffer | under 0.5 |
-| noise | under 0.5 |
+| alias | 33.9 at tt, 31.9 to 37.2 over the corners and mismatch samples |
+| im3 | 28.7 at tt, up to 31.6 at ss_cold |
+| sequencer | 23.0 at tt |
+| taps | 13.6 at tt, 13.4 to 14.6 over the corners and samples |
+| power | 9.8 at tt |
+| gain | 6.4 at tt and 27 C, up to 8.7 at ff_hot and -20 C |
+| model | 7 at tt, two block runs side by side |
+| driver | 4.9 at tt and -20 C |
+| flow | under 3, on two threads |
+| buffer, noise, logic | under 0.5 |
 
-Each bench's time-out in signoff/rhitap.toml is at least twice its longest
-wall time in that run (alias and IM3 75 minutes, sequencer 55, taps 45,
-power 30, gain 25).
+The build in `make test` runs the OpenROAD flow once more for the power
+bench's routed netlist, which takes under 3 minutes. Each bench's time-out in
+signoff/rhitap.toml is at least twice its longest wall time in that run
+(alias and IM3 75 minutes, sequencer 55, taps 45, power 30, gain 25, model
+20, flow 15).
