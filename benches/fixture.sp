@@ -12,10 +12,11 @@
 .param tclk    = {1/fclk}
 .param tedge   = 100p
 .param tfirst  = 5n
-.param release = {tfirst + 2.5*tclk}
-* Two edges of the reset synchroniser and one of the retiming flops, then
+* RST_N rises with a rising CLK edge, half a window from the sequencer's edges
+.param release = {tfirst + 3*tclk}
+* Two falling edges of the reset synchroniser and one of the counter, then
 * window 0 at the switches
-.param window0 = {release + 3.5*tclk}
+.param window0 = {release + 3*tclk}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and bias

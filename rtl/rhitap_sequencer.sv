@@ -26,7 +26,7 @@ module rhitap_sequencer (
     logic [1:0] reset_sync;
     logic       running;
 
-    always_ff @(posedge CLK or negedge RST_N)
+    always_ff @(negedge CLK or negedge RST_N)
         if (!RST_N) reset_sync <= '0;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
@@ -39,7 +39,7 @@ module rhitap_sequencer (
     // already through both flops when window 0 loads the mode.
     logic [2:0] test_meta, test_sync;
 
-    always_ff @(posedge CLK or negedge RST_N)
+    always_ff @(negedge CLK or negedge RST_N)
         if (!RST_N) begin
             test_meta <= '0;
             test_sync <= '0;
@@ -51,9 +51,10 @@ module rhitap_sequencer (
     // ------------------------------------------------------------------------
     // Window counter
     // ------------------------------------------------------------------------
-    // The counter runs one window ahead of the switches. Its window n is
-    // presented while the switches are in window n - 1, and the driver's
-    // flops take it at the edge that opens window n.
+    // Every flop takes the falling CLK edge, so the counter runs half a
+    // window ahead of the switches. Its window n is presented from the middle
+    // of window n - 1, and the driver's latches take it in the dump pulse
+    // after the rising edge that opens window n.
     //
     // Nine-bit Johnson counter, 18 states. Any run of one to nine consecutive
     // windows is the AND of two of its bits, and only one bit moves per edge,
@@ -64,7 +65,7 @@ module rhitap_sequencer (
 
     assign johnson_next = {johnson[7:0], ~johnson[8]};
 
-    always_ff @(posedge CLK or negedge running)
+    always_ff @(negedge CLK or negedge running)
         if (!running) johnson <= 9'b1_0000_0000;
         else          johnson <= johnson_next;
 
@@ -100,7 +101,7 @@ module rhitap_sequencer (
     assign frame_start = windows(term_next, 0, 1);
     assign mode_next   = frame_start ? test_sync : mode;
 
-    always_ff @(posedge CLK or negedge running)
+    always_ff @(negedge CLK or negedge running)
         if (!running) mode <= '0;
         else          mode <= mode_next;
 
@@ -126,7 +127,7 @@ module rhitap_sequencer (
     // read windows can be equal.
     assign last_read_next = third_next[1];
 
-    always_ff @(posedge CLK or negedge running)
+    always_ff @(negedge CLK or negedge running)
         if (!running) begin
             select    <= '0;
             last_read <= 1'b0;
