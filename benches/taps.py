@@ -10,25 +10,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rhitap.post import DISCARDED, main, outputs, run_folder  # noqa: E402
 from rhitap.taps import kept_readings, tap_errors  # noqa: E402
 
-# Twelve readings a group, two frames. The deck counts windows from reset and
-# times every change against the frame, so it keeps readings that a tester
-# following the twelve-sample rule would drop. TEST_SEL moves four windows
-# before the frame that takes it, and the input is reversed between readings
-# 6 and 7 of a block. The read bus keeps about 2.5% of the previous sample, so
-# each dropped reading cuts what is left of the old setting by about 40. Three
-# are dropped at the start of a block and two after the reversal, which leaves
-# under 0.002% in a kept reading. The last reading of a block is dropped
-# because in the G2 block its window straddles the set-back of the input.
-BLOCK = ("x", "x", "x", "+", "+", "+", "x", "x", "-", "-", "-", "x")
+# Six readings a group, one frame, read from pairs 0 to 5 in order. The deck
+# counts windows from reset and times every change against the frame, so it
+# keeps readings that a tester following the twelve-sample rule would drop.
+# The read bus keeps about 2.5% of the previous sample, and one dropped reading
+# cuts what is left of the old setting by about 40, to about 0.06% of the step.
+# The first reading of a group follows the previous group at the same input
+# polarity, a step of one tap, and the fourth follows the reversal, a step of
+# twice the reading. Both are dropped. What remains in a kept reading then
+# scales with its own group's reading, the same for every group, and every
+# group keeps the same pairs (1, 2, 4 and 5), so capacitor mismatch between
+# pairs cancels in the ratios.
+BLOCKS = {1: "x++x--", 2: "x--x++", 3: "x++x--"}
 
 
 def kept_samples():
     """(group, polarity, index) of each kept reading, counted among the measured samples."""
     kept = []
-    for index in range(3 * len(BLOCK)):
-        group, polarity = index // len(BLOCK) + 1, BLOCK[index % len(BLOCK)]
-        if polarity != "x":
-            kept.append((group, polarity, index))
+    for group, block in BLOCKS.items():
+        for position, polarity in enumerate(block):
+            if polarity != "x":
+                kept.append((group, polarity, (group - 1) * len(block) + position))
     return kept
 
 
@@ -43,7 +45,7 @@ def describe(kept):
 
 
 def measure():
-    _, (_, values) = outputs("groups.txt", 3 * len(BLOCK), skip=DISCARDED)
+    _, (_, values) = outputs("groups.txt", sum(map(len, BLOCKS.values())), skip=DISCARDED)
     kept = kept_samples()
     print(describe(kept))
     samples = [(group, polarity, values[index]) for group, polarity, index in kept]

@@ -3,14 +3,14 @@
 .include ../rtl/rhitap_sequencer_cosim.spice
 
 * ----------------------------------------------------------------------------
-* Test mode, one group for two frames each
+* Test mode, one group a frame
 * ----------------------------------------------------------------------------
 * TEST_SEL moves four windows ahead of the frame that takes it, so it is
 * through both synchronising flops at window 0.
 vten    ten_s   0       {vdd}
-.param frames  = {36*tclk}
-.param select2 = {window0 + frames - 4*tclk}
-.param select3 = {window0 + 2*frames - 4*tclk}
+.param frame   = {18*tclk}
+.param select2 = {window0 + frame - 4*tclk}
+.param select3 = {window0 + 2*frame - 4*tclk}
 vsel1   sel1_s  0       pwl(0 0      {select2} 0      {select2 + tedge} {vdd})
 vsel0   sel0_s  0       pwl(0 {vdd}  {select2} {vdd}  {select2 + tedge} 0
 +                           {select3} 0 {select3 + tedge} {vdd})
@@ -18,19 +18,17 @@ vsel0   sel0_s  0       pwl(0 {vdd}  {select2} {vdd}  {select2 + tedge} 0
 * ----------------------------------------------------------------------------
 * DC input, 50 mV differential through 1 kOhm a side
 * ----------------------------------------------------------------------------
-* Group g integrates one window at 3j + g - 1 windows into its block. The input
-* is reversed at 17 + g - 1 windows, between readings 5 and 6, and set back at
-* 34.5 windows, before the next block.
+* Pair i of frame f takes group g in window 18f + 3i + g - 1. The input is
+* reversed in the middle of window 18f + g + 6, between the windows of pairs
+* 2 and 3, where that group is dumped. G2 starts at the polarity that G1 ends
+* with, and G3 at the one G2 ends with, so a group change meets a reading of
+* the same sign.
 .param level = 25m
-.param minus1 = {window0 + 17*tclk}
-.param plus2  = {window0 + 34.5*tclk}
-.param minus2 = {window0 + frames + 18*tclk}
-.param plus3  = {window0 + frames + 34.5*tclk}
-.param minus3 = {window0 + 2*frames + 19*tclk}
+.param minus1 = {window0 + 7.5*tclk}
+.param plus2  = {window0 + 26.5*tclk}
+.param minus3 = {window0 + 45.5*tclk}
 vdiff   diff    0       pwl(0 {level}  {minus1} {level}  {minus1 + 1n} {-level}
 +                           {plus2} {-level}  {plus2 + 1n} {level}
-+                           {minus2} {level}  {minus2 + 1n} {-level}
-+                           {plus3} {-level}  {plus3 + 1n} {level}
 +                           {minus3} {level}  {minus3 + 1n} {-level})
 binp    inp_s   0       v = 0.9 + v(diff)
 binn    inn_s   0       v = 0.9 - v(diff)
@@ -52,7 +50,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
-tran 1n 3.32u
+tran 1n 1.82u
 wrdata groups.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 .endc
 .end

@@ -81,13 +81,33 @@ def test_taps_blocks(run, scale, expected):
     values = [0.7, 0.6]
     for group in (1, 2, 3):
         reading = 0.02 * scale[group - 1]
-        for polarity in ("x", "x", "x", "+", "+", "+", "x", "x", "-", "-", "-", "x"):
+        first, second = ("-", "+") if group == 2 else ("+", "-")
+        for polarity in ("x", first, first, "x", second, second):
             values.append({"+": reading + 0.004, "-": -reading + 0.004, "x": 0.3}[polarity])
     write_samples(run / "groups.txt", np.array(values))
     figures = post("taps").measure()
     assert figures["tap2_error_pct"] == pytest.approx(expected[0], abs=1e-6)
     assert figures["tap3_error_pct"] == pytest.approx(expected[1], abs=1e-6)
-    assert (run / "readings.txt").read_text().count("\n") == 18
+    assert (run / "readings.txt").read_text().count("\n") == 12
+
+
+def test_taps_group_polarity_swapped(run):
+    values = [0.7, 0.6]
+    for group in (1, 2, 3):
+        reading = 0.02 * group
+        first, second = ("+", "-") if group in (1, 2) else ("-", "+")
+        for polarity in ("x", first, first, "x", second, second):
+            values.append({"+": reading, "-": -reading, "x": 0.3}[polarity])
+    write_samples(run / "groups.txt", np.array(values))
+    figures = post("taps").measure()
+    assert figures["tap2_error_pct"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["tap3_error_pct"] == pytest.approx(200.0, abs=1e-6)
+
+
+def test_taps_short_record_fails(run):
+    write_samples(run / "groups.txt", np.full(12, 0.02))
+    with pytest.raises(MeasurementError):
+        post("taps").measure()
 
 
 def test_noise_combination_from_log(run):
