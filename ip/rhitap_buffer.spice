@@ -18,7 +18,7 @@ xsink     FORCE  nbias  VSS  VSS  sky130_fd_pr__nfet_01v8     w=40 nf=10 l=1    
 * -------------------------------------------------------------- follower ----
 * The follower sits in an isolated p-well over deep n-well with its body on
 * its source, so the gain stays at 0.98 instead of falling to 0.8.
-xfollower shunt  IN     OUT  OUT  sky130_fd_pr__nfet_01v8_lvt w=4  nf=1  l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ gm/gds near 80 with a light gate on the read bus
+xfollower shunt  IN     OUT  OUT  sky130_fd_pr__nfet_01v8_lvt w=16 nf=4  l=0.5  ad=4.64 as=4.64 pd=34.32 ps=34.32  $ four fingers lift OUT 60 mV, sink saturated at 0.62 V in, ss_cold
 xshunt    FORCE  shunt  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4  nf=4  l=0.35 ad=1.16 as=1.16 pd=10.32 ps=10.32  $ LVT keeps the shunt gate near 1 V at 1.62 V, -20 C
 xload     shunt  shunt  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1  nf=1  l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ one shunt finger, loop gain near 5.5 with a fast shunt gate
 
