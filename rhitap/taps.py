@@ -7,8 +7,8 @@ The readings file holds the samples in the order they were taken, one per line
 as `GROUP POLARITY VALUE`: the TEST_SEL group (1 to 3) and input polarity (+ or
 -) applied while the sample was taken, and the differential output in volts.
 The file starts at reset or at the assertion of TEST_EN, and a line `reset`
-marks a later reset or return to test mode. Exits 1 on FAIL and 2 on input
-that can't be read.
+marks a later reset or return to test mode. Exits 0 on PASS, 1 on FAIL and 2
+on any error, input that can't be read or a missing module among them.
 
 A pair is sampled about eight windows after it starts, no output marks n = 0,
 and the read bus keeps about 2.5% of the previous sample. The twelve samples
@@ -22,7 +22,7 @@ import argparse
 import sys
 from statistics import fmean
 
-from .waveform import MeasurementError
+from .errors import MeasurementError
 
 IDEAL = {2: 2.0, 3: 3.0}
 LIMIT_PCT = 1.0
@@ -101,7 +101,7 @@ def parse(lines):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m rhitap.taps", description=__doc__,
+    parser = argparse.ArgumentParser(prog="rhitap-taps", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("readings", help="file of readings, or - for standard input")
     parser.add_argument("--discard", type=int, default=DISCARD,
@@ -114,7 +114,7 @@ def main(argv=None):
         with stream:
             samples = parse(stream)
         errors = tap_errors(kept_readings(samples, args.discard, args.frame_timed))
-    except (OSError, MeasurementError) as error:
+    except (OSError, ValueError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for tap, (ratio, error) in errors.items():

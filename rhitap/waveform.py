@@ -6,9 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-
-class MeasurementError(Exception):
-    pass
+from .errors import MeasurementError
 
 
 def read_table(path):

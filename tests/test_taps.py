@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_taps.py -- tap-ratio procedure
 # ----------------------------------------------------------------------------
+import subprocess
+import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -42,13 +45,49 @@ def test_missing_polarity_fails():
 
 
 def test_command_verdicts(capsys):
-    kept = ["--frame-timed", "--discard", "0"]
-    assert main([*kept, str(CASES / "taps_pass.txt")]) == 0
+    assert main([str(CASES / "taps_pass.txt")]) == 0
     assert capsys.readouterr().out.strip().endswith("PASS")
-    assert main([*kept, str(CASES / "taps_fail.txt")]) == 1
+    assert main([str(CASES / "taps_fail.txt")]) == 1
     assert capsys.readouterr().out.strip().endswith("FAIL")
-    assert main([*kept, str(CASES / "taps_garbled.txt")]) == 2
-    assert main([*kept, str(CASES / "no_such_file.txt")]) == 2
+    assert main([str(CASES / "taps_garbled.txt")]) == 2
+    assert main([str(CASES / "no_such_file.txt")]) == 2
+
+
+def test_stale_samples_kept_fail(capsys):
+    assert main(["--frame-timed", "--discard", "0", str(CASES / "taps_pass.txt")]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Script from another folder
+# ----------------------------------------------------------------------------
+SCRIPT = Path(__file__).resolve().parent.parent / "bin" / "rhitap-taps"
+
+
+def run_script(*arguments, prelude=""):
+    code = (f"import runpy, sys\n{prelude}\n"
+            f"sys.argv = ['rhitap-taps', *{list(arguments)!r}]\n"
+            f"runpy.run_path({str(SCRIPT)!r}, run_name='__main__')\n")
+    return subprocess.run([sys.executable, "-c", code], cwd=tempfile.gettempdir(),
+                          capture_output=True, text=True, check=False)
+
+
+@pytest.mark.parametrize("case, status, verdict", [("taps_pass.txt", 0, "PASS"),
+                                                   ("taps_fail.txt", 1, "FAIL"),
+                                                   ("taps_garbled.txt", 2, "")])
+def test_script_exit_codes(case, status, verdict):
+    result = run_script(str(CASES / case))
+    assert result.returncode == status
+    assert result.stdout.strip().endswith(verdict)
+
+
+def test_script_missing_module():
+    result = run_script(str(CASES / "taps_pass.txt"), prelude="sys.modules['statistics'] = None")
+    assert result.returncode == 2
+    assert "statistics" in result.stderr
+
+
+def test_script_missing_argument():
+    assert run_script().returncode == 2
 
 
 # ----------------------------------------------------------------------------
