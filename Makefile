@@ -5,22 +5,33 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rhitap.toml
 
-.PHONY: all test typical signoff convergence crossed tables layout layout-png plots clean
+.PHONY: all requirements test typical signoff convergence crossed tables layout layout-png plots clean
+
+# A recipe that fails must not leave its target looking current.
+.DELETE_ON_ERROR:
 
 all: sequencer layout
 
 include rtl/build.mk
 
 # ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: all sequencer-test
+test: requirements
+	$(MAKE) all sequencer-test
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical, and sign-off
 # ----------------------------------------------------------------------------
-typical: all
+typical: requirements
+	$(MAKE) all
 	$(SIGNOFF) sim $(CONFIG) alias gain im3 taps power buffer --corner tt --samples 0
 
 signoff: all
@@ -71,7 +82,8 @@ layout-png: layout
 # Datasheet plots (about 8 minutes, matplotlib)
 # ----------------------------------------------------------------------------
 # The alias plot reads the last `make signoff` run, so run that first.
-plots: all
+plots: requirements
+	$(MAKE) all
 	$(SIGNOFF) sim $(CONFIG) buffer --corner ss_cold --out build/plots/buffer
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots/model
 	$(PYTHON) doc/plots/plot_buffer.py build/plots/buffer/spec/buffer/ss_cold doc/rhitap_buffer_step.png

@@ -43,8 +43,11 @@ $(SEQUENCER_CELLS): $(SEQUENCER_JSON) rtl/write_spice.py
 # The OpenROAD flow takes about three minutes on two threads.
 sequencer-routed: $(SEQUENCER_ROUTED_CELLS)
 
+# flow/run.sh writes the netlist before it reads its reports, so a failed run
+# removes it, and a stale one from an earlier run is removed first.
 $(SEQUENCER_ROUTED): $(SEQUENCER_RTL) $(wildcard flow/*) rhitap/flow.py
-	flow/run.sh $(SEQUENCER_FLOW)
+	rm -f $@
+	flow/run.sh $(SEQUENCER_FLOW) || { rm -f $@; exit 1; }
 
 $(SEQUENCER_ROUTED_JSON): $(SEQUENCER_ROUTED)
 	yosys -q -p 'read_liberty -lib $(TYPICAL_LIBERTY); read_verilog $<; hierarchy -check -top rhitap_sequencer; splitnets -ports; write_json $@'
