@@ -7,6 +7,6 @@ rhitap_driver under the d_cosim sequencer: gap, break-before-make and delays
 .include driver_fixture.sp
 
 * clock pins of 24 sky130_fd_sc_hd flops, 1.79 fF each in the kit's Liberty
-cclks_pins clks 0 43f
+cclk_pins  clk  0 43f
 
 .end

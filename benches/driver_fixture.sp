@@ -9,12 +9,12 @@
 .param tclk    = {1/fclk}
 .param tedge   = 100p
 .param tfirst  = 2n
-.param release = {tfirst + 0.5*tclk}
-
-* The sequencer presents window 0 from the third clock edge after release,
-* and the switches enter it at the fourth
-.param edge1   = {tfirst + 5*tclk}
-.param edge2   = {tfirst + 6*tclk}
+* RST_N rises with a rising CLK edge, and window 0 reaches the switches three
+* windows later
+.param release = {tfirst + tclk}
+.param window0 = {release + 3*tclk}
+.param edge1   = {window0 + tclk}
+.param edge2   = {window0 + 2*tclk}
 .param v10     = {0.1*vdd}
 .param v50     = {0.5*vdd}
 .param v90     = {0.9*vdd}
@@ -36,7 +36,7 @@ rsel0   0        test_sel0 1k
 * ----------------------------------------------------------------------------
 * Sequencer and driver
 * ----------------------------------------------------------------------------
-xsequencer vlogic 0 clks rst_n test_en test_sel1 test_sel0
+xsequencer vlogic 0 clk rst_n test_en test_sel1 test_sel0
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5
 + s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
 + s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
@@ -45,7 +45,7 @@ xsequencer vlogic 0 clks rst_n test_en test_sel1 test_sel0
 + cl0 cl1 cl2 cl3 cl4 cl5
 + lr rhitap_sequencer
 
-xdut vdd 0 clk clks
+xdut vdd 0 clk
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5
 + s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
 + s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
@@ -152,35 +152,34 @@ xload_cl3   en_cl3   enb_cl3   vdd 0 vchan tg_gates
 xload_cl4   en_cl4   enb_cl4   vdd 0 vchan tg_gates
 xload_cl5   en_cl5   enb_cl5   vdd 0 vchan tg_gates
 
-* estimated wire load, CLKS route to the sequencer
-cwire_clks clks 0 20f
+* estimated wire load, CLK route to the sequencer
+cwire_clk  clk  0 20f
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.tran 20p {edge1 + 4*tclk}
+.tran 0.5n {edge1 + 4*tclk}
 
 * ----------------------------------------------------------------------------
 * Edge 1: G1 moves from pair 0 to 5, G2 from pair 5 to 0, last_read rises
 * ----------------------------------------------------------------------------
 .meas tran clk1        when v(clk)=v50                 rise=1 td={edge1 - 1n}
-.meas tran ck1         when v(xdut.ck)=v50             rise=1 td={edge1 - 1n}
-.meas tran clks1       when v(clks)=v50                rise=1 td={edge1 - 1n}
-.meas tran ckp1        when v(xdut.ckp)=v50            rise=1 td={edge1 - 1n}
 .meas tran wide_on1    when v(xdut.wide)=v50           rise=1 td={edge1 - 1n}
 .meas tran wide_off1   when v(xdut.wide)=v50           fall=1 td={edge1 - 1n}
 .meas tran dump_on1    when v(xdut.dump)=v50           rise=1 td={edge1 - 1n}
 .meas tran dump_off1   when v(xdut.dump)=v50           fall=1 td={edge1 - 1n}
 
-* retimed phases at their gating inputs, leaving and reaching their rails
-.meas tran leave1_a    when v(xdut.xs1_0.qb)=v10       rise=1 td={edge1 - 1n}
-.meas tran leave1_b    when v(xdut.xs1_5.qb)=v90       fall=1 td={edge1 - 1n}
-.meas tran leave1_c    when v(xdut.xs2_5.qb)=v10       rise=1 td={edge1 - 1n}
-.meas tran leave1_d    when v(xdut.xs2_0.qb)=v90       fall=1 td={edge1 - 1n}
-.meas tran settle1_a   when v(xdut.xs1_0.qb)=v90       rise=1 td={edge1 - 1n}
-.meas tran settle1_b   when v(xdut.xs1_5.qb)=v10       fall=1 td={edge1 - 1n}
-.meas tran settle1_c   when v(xdut.xs2_5.qb)=v90       rise=1 td={edge1 - 1n}
-.meas tran settle1_d   when v(xdut.xs2_0.qb)=v10       fall=1 td={edge1 - 1n}
+* latched phases leaving and reaching their rails
+.meas tran leave1_a    when v(xdut.xs1_0.q)=v90        fall=1 td={edge1 - 1n}
+.meas tran leave1_b    when v(xdut.xs1_5.q)=v10        rise=1 td={edge1 - 1n}
+.meas tran leave1_c    when v(xdut.xs2_5.q)=v90        fall=1 td={edge1 - 1n}
+.meas tran leave1_d    when v(xdut.xs2_0.q)=v10        rise=1 td={edge1 - 1n}
+.meas tran leave1_e    when v(xdut.lr_q)=v10           rise=1 td={edge1 - 1n}
+.meas tran settle1_a   when v(xdut.xs1_0.q)=v10        fall=1 td={edge1 - 1n}
+.meas tran settle1_b   when v(xdut.xs1_5.q)=v90        rise=1 td={edge1 - 1n}
+.meas tran settle1_c   when v(xdut.xs2_5.q)=v10        fall=1 td={edge1 - 1n}
+.meas tran settle1_d   when v(xdut.xs2_0.q)=v90        rise=1 td={edge1 - 1n}
+.meas tran settle1_e   when v(xdut.lr_q)=v90           rise=1 td={edge1 - 1n}
 
 * switch gates
 .meas tran s10_off_n   when v(en_s1_0)=v50     fall=1 td={edge1 - 1n}
@@ -200,11 +199,13 @@ cwire_clks clks 0 20f
 .meas tran s20_on_n    when v(en_s2_0)=v50     rise=1 td={edge1 - 1n}
 .meas tran s20_on_p    when v(enb_s2_0)=v50    fall=1 td={edge1 - 1n}
 
-* read 4 stays on and is held open through the gap
-.meas tran r4_gap_off_n when v(en_r4)=v50      fall=1 td={edge1 - 1n}
-.meas tran r4_gap_off_p when v(enb_r4)=v50     rise=1 td={edge1 - 1n}
-.meas tran r4_gap_on_n  when v(en_r4)=v50      rise=1 td={edge1 - 1n}
-.meas tran r4_gap_on_p  when v(enb_r4)=v50     fall=1 td={edge1 - 1n}
+* held across the edge: read 4, clear 1 and the dump of G3
+.meas tran r4_en_min1   min v(en_r4)   from={edge1 - 0.5n} to={edge1 + 5n}
+.meas tran r4_enb_max1  max v(enb_r4)  from={edge1 - 0.5n} to={edge1 + 5n}
+.meas tran cl1_en_min1  min v(en_cl1)  from={edge1 - 0.5n} to={edge1 + 5n}
+.meas tran cl1_enb_max1 max v(enb_cl1) from={edge1 - 0.5n} to={edge1 + 5n}
+.meas tran d3_en_min1   min v(en_d3)   from={edge1 - 0.5n} to={edge1 + 5n}
+.meas tran d3_enb_max1  max v(enb_d3)  from={edge1 - 0.5n} to={edge1 + 5n}
 
 * ----------------------------------------------------------------------------
 * Edge 2: G1 and G2 to their dumps, G3 to pair 0, read moves from pair 4 to 5
@@ -215,22 +216,24 @@ cwire_clks clks 0 20f
 .meas tran dump_on2    when v(xdut.dump)=v50           rise=1 td={edge2 - 1n}
 .meas tran dump_off2   when v(xdut.dump)=v50           fall=1 td={edge2 - 1n}
 
-.meas tran leave2_a    when v(xdut.xs1_5.qb)=v10       rise=1 td={edge2 - 1n}
-.meas tran leave2_b    when v(xdut.xs2_0.qb)=v10       rise=1 td={edge2 - 1n}
-.meas tran leave2_c    when v(xdut.xs3_0.qb)=v90       fall=1 td={edge2 - 1n}
+.meas tran leave2_a    when v(xdut.xs1_5.q)=v90        fall=1 td={edge2 - 1n}
+.meas tran leave2_b    when v(xdut.xs2_0.q)=v90        fall=1 td={edge2 - 1n}
+.meas tran leave2_c    when v(xdut.xs3_0.q)=v10        rise=1 td={edge2 - 1n}
 .meas tran leave2_d    when v(xdut.xd1.q)=v10          rise=1 td={edge2 - 1n}
 .meas tran leave2_e    when v(xdut.xd3.q)=v90          fall=1 td={edge2 - 1n}
-.meas tran leave2_f    when v(xdut.xr4.qb)=v10         rise=1 td={edge2 - 1n}
-.meas tran leave2_g    when v(xdut.xr5.qb)=v90         fall=1 td={edge2 - 1n}
-.meas tran leave2_h    when v(xdut.xcl4.qb)=v90        fall=1 td={edge2 - 1n}
-.meas tran settle2_a   when v(xdut.xs1_5.qb)=v90       rise=1 td={edge2 - 1n}
-.meas tran settle2_b   when v(xdut.xs2_0.qb)=v90       rise=1 td={edge2 - 1n}
-.meas tran settle2_c   when v(xdut.xs3_0.qb)=v10       fall=1 td={edge2 - 1n}
+.meas tran leave2_f    when v(xdut.xr4.q)=v90          fall=1 td={edge2 - 1n}
+.meas tran leave2_g    when v(xdut.xr5.q)=v10          rise=1 td={edge2 - 1n}
+.meas tran leave2_h    when v(xdut.xcl4.q)=v10         rise=1 td={edge2 - 1n}
+.meas tran leave2_i    when v(xdut.lr_q)=v90           fall=1 td={edge2 - 1n}
+.meas tran settle2_a   when v(xdut.xs1_5.q)=v10        fall=1 td={edge2 - 1n}
+.meas tran settle2_b   when v(xdut.xs2_0.q)=v10        fall=1 td={edge2 - 1n}
+.meas tran settle2_c   when v(xdut.xs3_0.q)=v90        rise=1 td={edge2 - 1n}
 .meas tran settle2_d   when v(xdut.xd1.q)=v90          rise=1 td={edge2 - 1n}
 .meas tran settle2_e   when v(xdut.xd3.q)=v10          fall=1 td={edge2 - 1n}
-.meas tran settle2_f   when v(xdut.xr4.qb)=v90         rise=1 td={edge2 - 1n}
-.meas tran settle2_g   when v(xdut.xr5.qb)=v10         fall=1 td={edge2 - 1n}
-.meas tran settle2_h   when v(xdut.xcl4.qb)=v10        fall=1 td={edge2 - 1n}
+.meas tran settle2_f   when v(xdut.xr4.q)=v10          fall=1 td={edge2 - 1n}
+.meas tran settle2_g   when v(xdut.xr5.q)=v90          rise=1 td={edge2 - 1n}
+.meas tran settle2_h   when v(xdut.xcl4.q)=v90         rise=1 td={edge2 - 1n}
+.meas tran settle2_i   when v(xdut.lr_q)=v10           fall=1 td={edge2 - 1n}
 
 .meas tran s15_off_n   when v(en_s1_5)=v50     fall=1 td={edge2 - 1n}
 .meas tran s15_off_p   when v(enb_s1_5)=v50    rise=1 td={edge2 - 1n}
@@ -252,6 +255,10 @@ cwire_clks clks 0 20f
 .meas tran cl4_on_n    when v(en_cl4)=v50      rise=1 td={edge2 - 1n}
 .meas tran cl4_on_p    when v(enb_cl4)=v50     fall=1 td={edge2 - 1n}
 
+* clear 1 held again
+.meas tran cl1_en_min2  min v(en_cl1)  from={edge2 - 0.5n} to={edge2 + 5n}
+.meas tran cl1_enb_max2 max v(enb_cl1) from={edge2 - 0.5n} to={edge2 + 5n}
+
 * ----------------------------------------------------------------------------
 * SAMPLE over windows 1 to 4
 * ----------------------------------------------------------------------------
@@ -265,23 +272,20 @@ cwire_clks clks 0 20f
 * ----------------------------------------------------------------------------
 * A switch counts as open once both of its gates have crossed mid-supply, and
 * as closing as soon as either gate has. The gap is the time for which both
-* gates of a dump switch are closed. The lead runs from a pulse reaching
-* mid-supply to the first retimed phase at its gating input leaving its rail
-* by 10%, WIDE for steer, read and clear and DUMP for dump. The trail runs
-* from the last phase coming within 10% of its rail to the pulse falling.
+* gates of a dump switch are closed. The latches open with DUMP, so the lead
+* runs from DUMP at mid-supply to the first latched phase leaving its rail by
+* 10%, and the trail from the last one coming within 10% of its rail to DUMP
+* falling through mid-supply.
 .meas tran gap_ns      param='1e9*min(min(d1_off_n, d1_off_p) - max(d1_on_n, d1_on_p),
 +                                     min(d2_off_n, d2_off_p) - max(d2_on_n, d2_on_p))'
 .meas tran gap_max_ns  param='1e9*max(max(d1_off_n, d1_off_p) - min(d1_on_n, d1_on_p),
 +                                     max(d2_off_n, d2_off_p) - min(d2_on_n, d2_on_p))'
 .meas tran wide_ns     param='1e9*max(wide_off1 - wide_on1, wide_off2 - wide_on2)'
-.meas tran hold_open_ns param='1e9*(min(r4_gap_on_n, r4_gap_on_p) - max(r4_gap_off_n, r4_gap_off_p))'
 
-.meas tran gap_lead_ns param='1e9*min(min(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)) - wide_on1,
-+   min(min(leave2_a, leave2_b), min(leave2_c, min(leave2_f, min(leave2_g, leave2_h)))) - wide_on2),
-+   min(leave2_d, leave2_e) - dump_on2)'
-.meas tran gap_trail_ns param='1e9*min(min(wide_off1 - max(max(settle1_a, settle1_b), max(settle1_c, settle1_d)),
-+   wide_off2 - max(max(settle2_a, settle2_b), max(settle2_c, max(settle2_f, max(settle2_g, settle2_h))))),
-+   dump_off2 - max(settle2_d, settle2_e))'
+.meas tran gap_lead_ns param='1e9*min(min(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)), leave1_e) - dump_on1,
++   min(min(min(leave2_a, leave2_b), min(leave2_c, leave2_d)), min(min(leave2_e, leave2_f), min(min(leave2_g, leave2_h), leave2_i))) - dump_on2)'
+.meas tran gap_trail_ns param='1e9*min(dump_off1 - max(max(max(settle1_a, settle1_b), max(settle1_c, settle1_d)), settle1_e),
++   dump_off2 - max(max(max(settle2_a, settle2_b), max(settle2_c, settle2_d)), max(max(settle2_e, settle2_f), max(max(settle2_g, settle2_h), settle2_i))))'
 
 .meas tran bbm_start_ns param='1e9*min(min(min(d1_on_n, d1_on_p) - max(s10_off_n, s10_off_p),
 +                                          min(d2_on_n, d2_on_p) - max(s25_off_n, s25_off_p)),
@@ -294,12 +298,19 @@ cwire_clks clks 0 20f
 .meas tran bbm_read_read_ns  param='1e9*(min(r5_on_n, r5_on_p) - max(r4_off_n, r4_off_p))'
 .meas tran bbm_read_clear_ns param='1e9*(min(cl4_on_n, cl4_on_p) - max(r4_off_n, r4_off_p))'
 
-.meas tran clk_to_ck_ns     param='1e9*(ck1 - clk1)'
-.meas tran clk_to_ckp_ns    param='1e9*(ckp1 - clk1)'
-.meas tran clk_to_clks_ns   param='1e9*(clks1 - clk1)'
-.meas tran clk_to_wide_ns   param='1e9*(wide_on1 - clk1)'
-.meas tran clk_to_dump_ns   param='1e9*(dump_on2 - clk2)'
-.meas tran clk_to_phase_ns  param='1e9*(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)) - clk1)'
+* A held line counts once it leaves its rail by more than 10% of VDD.
+.meas tran held_moves  param='(vdd - r4_en_min1 > v10) + (r4_enb_max1 > v10) +
++                             (vdd - cl1_en_min1 > v10) + (cl1_enb_max1 > v10) +
++                             (vdd - d3_en_min1 > v10) + (d3_enb_max1 > v10) +
++                             (vdd - cl1_en_min2 > v10) + (cl1_enb_max2 > v10)'
+.meas tran held_excursion_mv param='1e3*max(max(max(vdd - r4_en_min1, r4_enb_max1), max(vdd - cl1_en_min1, cl1_enb_max1)),
++                                           max(max(vdd - d3_en_min1, d3_enb_max1), max(vdd - cl1_en_min2, cl1_enb_max2)))'
+
+* Latches open and close with DUMP, in ns after the rising CLK edge
+.meas tran latch_open_ns   param='1e9*max(dump_on1 - clk1, dump_on2 - clk2)'
+.meas tran latch_close_ns  param='1e9*min(dump_off1 - clk1, dump_off2 - clk2)'
+.meas tran clk_to_wide_ns  param='1e9*(wide_on1 - clk1)'
+.meas tran clk_to_phase_ns param='1e9*(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)) - clk1)'
 
 * SAMPLE falls at the falling CLK edge of window 1, rises with read 5 at the
 * start of window 2 and falls again in window 4

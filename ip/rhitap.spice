@@ -19,7 +19,7 @@ XBIAS   VDD VSS IBIAS VBN VBP VBPC IBUFP IBUFN rhitap_bias
 * ----------------------------------------------------------------------------
 * Sequencer and drivers
 * ----------------------------------------------------------------------------
-XSEQ    VDD VSS CLKS RST_N TEST_EN TEST_SEL1 TEST_SEL0
+XSEQ    VDD VSS CLK RST_N TEST_EN TEST_SEL1 TEST_SEL0
 +       Q_S1_0 Q_S1_1 Q_S1_2 Q_S1_3 Q_S1_4 Q_S1_5
 +       Q_S2_0 Q_S2_1 Q_S2_2 Q_S2_3 Q_S2_4 Q_S2_5
 +       Q_S3_0 Q_S3_1 Q_S3_2 Q_S3_3 Q_S3_4 Q_S3_5
@@ -27,7 +27,7 @@ XSEQ    VDD VSS CLKS RST_N TEST_EN TEST_SEL1 TEST_SEL0
 +       Q_R3 Q_R4 Q_R5 Q_CL0 Q_CL1 Q_CL2
 +       Q_CL3 Q_CL4 Q_CL5 Q_LR
 +       rhitap_sequencer
-XDRIVER VDD VSS CLK CLKS
+XDRIVER VDD VSS CLK
 +       Q_S1_0 Q_S1_1 Q_S1_2 Q_S1_3 Q_S1_4 Q_S1_5
 +       Q_S2_0 Q_S2_1 Q_S2_2 Q_S2_3 Q_S2_4 Q_S2_5
 +       Q_S3_0 Q_S3_1 Q_S3_2 Q_S3_3 Q_S3_4 Q_S3_5
@@ -140,6 +140,8 @@ CWCL4    CL4    VSS  20f
 CWCL4B   CL4B   VSS  20f
 CWCL5    CL5    VSS  20f
 CWCL5B   CL5B   VSS  20f
+* CLK to the sequencer's clock tree
+CWCLK      CLK      VSS  20f
 * Sequencer to driver, one route a phase
 CWQ_S1_0   Q_S1_0   VSS  5f
 CWQ_S1_1   Q_S1_1   VSS  5f
