@@ -37,12 +37,13 @@ xbias_5   vdd    0      ibias5 vbn5 vbp5 vbpc5 ibhi    vdd     rhitap_bias
 * ----------------------------------------------------------- read phases ----
 * Pair A is read first and leaves its level on the read bus. Pair B is then
 * read against it, a rising step on the P side and a falling one on the N
-* side. The read gates change 1.3 ns after the clock edge at 99.5 ns, where
-* the driver's gap ends at tt, and B closes 0.5 ns after A opens.
-vread_a   rda0   0      pwl(0 0     5n 0     5.3n {vdd} 100n {vdd} 100.3n 0)
-vread_ab  rdab0  0      pwl(0 {vdd} 5n {vdd} 5.3n 0     100n 0     100.3n {vdd})
-vread_b   rdb0   0      pwl(0 0     100.8n 0     101.1n {vdd})
-vread_bb  rdbb0  0      pwl(0 {vdd} 100.8n {vdd} 101.1n 0)
+* side. As the driver makes them at tt, A opens inside the dump pulse, 1.4 ns
+* after the clock edge at 99.5 ns, and B closes at the end of the wide pulse,
+* 2.1 ns after it.
+vread_a   rda0   0      pwl(0 0     5n 0     5.3n {vdd} 100.9n {vdd} 101.2n 0)
+vread_ab  rdab0  0      pwl(0 {vdd} 5n {vdd} 5.3n 0     100.9n 0     101.2n {vdd})
+vread_b   rdb0   0      pwl(0 0     101.6n 0     101.9n {vdd})
+vread_bb  rdbb0  0      pwl(0 {vdd} 101.6n {vdd} 101.9n 0)
 rread_a   rda0   rda    500                                         $ driver output resistance
 rread_ab  rdab0  rdab   500
 rread_b   rdb0   rdb    500
@@ -86,11 +87,11 @@ xn_hi   vdd 0 ibn_hi  well rda rdab rdb rdbb sample sample_b pan_hi  pbn_hi  rdn
 * ------------------------------------------------------------------ ADC ----
 * The ADC's capacitor tracks the output while SAMPLE is high and holds it
 * while it is low. SAMPLE falls at the falling clock edge of the last read
-* window of pair A, 13.9 ns before the read gates change, and rises 0.9 ns
-* before B is read, as the driver makes it. The ADC samples B at the next
-* fall, 2.5 windows after the edge at 99.5 ns.
+* window of pair A, half a window before the edge at 99.5 ns, and rises 0.9 ns
+* before B is read. The ADC samples B at the next fall, 2.5 windows after the
+* edge at 99.5 ns.
 .param t_edge   = 99.5n
-.param t_gate   = 100.8n
+.param t_gate   = 101.6n
 .param t_hold   = {t_edge - 0.5/36e6}
 .param t_track  = {t_gate - 0.9n}
 .param t_sample = {t_edge + 2.5/36e6}
@@ -133,14 +134,14 @@ tran 20p 300n
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(adcp_lo) v(adcn_lo) v(adcp_mid) v(adcn_mid) v(adcp_hi) v(adcn_hi)
-let t_read = 100.95n
+let t_read = 101.75n
 let time_available_ns = (adc_sample - t_read) / 1n
 print time_available_ns
 
 foreach level lo mid hi
-  meas tran start_p_$level find v(adcp_$level) at=100.8n
+  meas tran start_p_$level find v(adcp_$level) at=101.6n
   meas tran final_p_$level find v(adcp_$level) at=299n
-  meas tran start_n_$level find v(adcn_$level) at=100.8n
+  meas tran start_n_$level find v(adcn_$level) at=101.6n
   meas tran final_n_$level find v(adcn_$level) at=299n
   let error_p_$level = abs(v(adcp_$level) - final_p_$level) / (0.005 * abs(final_p_$level - start_p_$level))
   let error_n_$level = abs(v(adcn_$level) - final_n_$level) / (0.005 * abs(final_n_$level - start_n_$level))

@@ -190,9 +190,10 @@ to 25 mV at ss_cold, 30 mV inside the sink's saturation edge, and the falling
 step took 53.2 ns (``signoff sim signoff/rhitap.toml buffer --corner
 ss_cold``, the pair at 0.75, 0.9 and 1.05 V). The follower ran at about 0.6 V
 of VGS in W 4. Four fingers of W 4 lower VGS by about 60 mV at the same
-current, so the lowest output is 79 mV and the sink keeps 24.5 mV at ss_cold.
+current, so the lowest output is 79 mV and the sink keeps 24.3 mV at ss_cold.
 Settling is 44.3 ns there and the phase margin 61.1 degrees or more at every
-corner and level, with the currents and the power unchanged.
+corner and level (``signoff sim signoff/rhitap.toml buffer --corner
+tt,ss_cold,ff_hot``), with the currents and the power unchanged.
 
 3 Sequencer and drivers
 =======================

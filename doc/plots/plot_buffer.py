@@ -17,8 +17,8 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from rhitap.waveform import column, read_table
 
-# Read gate B closes at 100.95 ns, the ADC samples 2.5 windows after the edge
-READ_NS   = 100.95
+# Read gate B closes at 101.75 ns, the ADC samples 2.5 windows after the edge
+READ_NS   = 101.75
 SAMPLE_NS = 99.5 + 2.5e9 / 36e6
 
 
