@@ -18,13 +18,14 @@ Rhitap array gap: group nodes against VREF at the end of the driver's dump pulse
 .param tfirst = 2n
 .param t0     = {tfirst + tclk}
 .param level  = 150m
-.param v50    = {0.5*vdd}
 .csparam t_edge = {t0 + tclk}
 .csparam t_stop = {t0 + tclk + 4n}
 .csparam t_held = {t0 - 1n}
 .csparam v_half = {0.5*vdd}
 .csparam v_low  = {0.1*vdd}
 .csparam v_high = {0.9*vdd}
+.csparam v_start = {0.02*vdd}
+.csparam v_rail  = {0.98*vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference, bias and input
@@ -212,17 +213,17 @@ let dump_ns     = (dump_off - dump_on) / 1n
 let wide_ns     = (wide_off - wide_on) / 1n
 let dump_end_ns = (dump_off - edge) / 1n
 print dump_ns wide_ns dump_end_ns
-meas tran vref_v find v(vref) at=$&t_edge
 
 * ----------------------------------------------------------------------------
 * Group nodes
 * ----------------------------------------------------------------------------
 * The node is held at VREF plus its cell current times the dump resistance,
-* so its residue is taken against the level it holds after a window of dump.
-* The dump ends when the first gate of its switch leaves its rail by 10%, and
-* the turn-off step runs from there until both gates are within 10% of the
-* other rail. Both devices are off well before their gates reach mid-supply,
-* so a reading at 50% would already hold the step.
+* so its residue is taken against VREF and the level it holds after a window
+* of dump. The dump ends when the first gate of its switch leaves its rail by
+* 2%, and the turn-off step runs from there until both gates are within 10%
+* of the other rail. The gate edges kick the node and VREF by several mV
+* before either device is off, so a reading at 10% or 50% would already hold
+* part of the step.
 meas tran steer_p_1 when v(enb_s1_3)=$&v_high fall=1 td=$&from
 meas tran steer_n_1 when v(en_s1_3)=$&v_low rise=1 td=$&from
 meas tran steer_p_2 when v(enb_s2_4)=$&v_high fall=1 td=$&from
@@ -230,8 +231,8 @@ meas tran steer_n_2 when v(en_s2_4)=$&v_low rise=1 td=$&from
 meas tran steer_p_3 when v(enb_s3_5)=$&v_high fall=1 td=$&from
 meas tran steer_n_3 when v(en_s3_5)=$&v_low rise=1 td=$&from
 foreach group 1 2 3
-  meas tran leave_p_$group when v(enb_d$group)=$&v_low rise=1 td=$&from
-  meas tran leave_n_$group when v(en_d$group)=$&v_high fall=1 td=$&from
+  meas tran leave_p_$group when v(enb_d$group)=$&v_start rise=1 td=$&from
+  meas tran leave_n_$group when v(en_d$group)=$&v_rail fall=1 td=$&from
   meas tran off_p_$group   when v(enb_d$group)=$&v_high rise=1 td=$&from
   meas tran off_n_$group   when v(en_d$group)=$&v_low fall=1 td=$&from
   let dump_end = (leave_p_$group + leave_n_$group - abs(leave_p_$group - leave_n_$group)) / 2
@@ -242,14 +243,16 @@ foreach group 1 2 3
   let steer_on_g{$group}_ns = (steer_on - edge) / 1n
   print dump_end_g{$group}_ns dump_off_g{$group}_ns steer_on_g{$group}_ns
   foreach side p n
-    meas tran held_g{$group}$side  find v(xarray.g{$group}$side) at=$&t_held
-    meas tran start_g{$group}$side find v(xarray.g{$group}$side) at=$&edge
-    meas tran end_g{$group}$side   find v(xarray.g{$group}$side) at=$&dump_end
+    let against = v(xarray.g{$group}$side) - v(vref)
+    meas tran held_g{$group}$side  find against at=$&t_held
+    meas tran start_g{$group}$side find against at=$&edge
+    meas tran end_g{$group}$side   find against at=$&dump_end
+    meas tran node_end_g{$group}$side find v(xarray.g{$group}$side) at=$&dump_end
     meas tran after_g{$group}$side find v(xarray.g{$group}$side) at=$&dump_off
     let residue_g{$group}{$side}_pct = 100 * abs(end_g{$group}$side - held_g{$group}$side) / abs(start_g{$group}$side - held_g{$group}$side)
-    let offset_g{$group}{$side}_mv   = 1e3 * (end_g{$group}$side - vref_v)
+    let offset_g{$group}{$side}_mv   = 1e3 * end_g{$group}$side
     let start_g{$group}{$side}_mv    = 1e3 * (start_g{$group}$side - held_g{$group}$side)
-    let step_g{$group}{$side}_mv     = 1e3 * (after_g{$group}$side - end_g{$group}$side)
+    let step_g{$group}{$side}_mv     = 1e3 * (after_g{$group}$side - node_end_g{$group}$side)
     print start_g{$group}{$side}_mv residue_g{$group}{$side}_pct offset_g{$group}{$side}_mv step_g{$group}{$side}_mv
   end
 end
