@@ -28,9 +28,13 @@ again.
 A sequencer in SystemVerilog makes the 33 switch phases from CLK. It presents
 the phases of the next window from the falling CLK edge, and a latch per
 phase in the driver block takes them inside the gap after the edge that opens
-the window. For a gap of 0.5 to 1.5 ns
-after every rising CLK edge the driver dumps every group node to VREF, so no
-charge is carried from one capacitor to the next.
+the window. In a dump pulse after every rising CLK edge (0.57 ns at ff_cold,
+1.38 ns at ss_cold) the driver returns every group node to VREF, to within
+4% of its offset. As the dump gates open, each node steps by up to 31 mV,
+about 22 mV of it common to every node at ff_cold, and carries that charge
+into the next pair as about 1.5 mV of common mode (``signoff sim
+signoff/rhitap.toml array_gap --corner ss_cold`` and ``signoff sim
+benches/crossed.toml array_gap --corner ff_cold``, extracted array).
 
 The block diagram is shown below.
 

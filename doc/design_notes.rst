@@ -127,6 +127,19 @@ with the 221 um resistor and the sensitivities of note 1.8, not a run), so
 the schematic no longer stands for the design. A floorplan with shorter
 group lines would restore the degeneration.
 
+1.10 Gap residue read inside the gate edges
+------------------------------------------
+
+Driven from the driver, the group nodes read 28 to 31% of their start offset
+at the end of the dump pulse when the end was taken at 10% of the dump gate's
+swing (``signoff sim signoff/rhitap.toml array_gap --corner ss_cold``,
+``signoff sim benches/crossed.toml array_gap --corner ff_cold``). Every node
+then sat 8 to 12 mV above its held level whatever its start, because the
+rising PMOS gate of the dump switch had already kicked the node and VREF
+before either device turned off. The bench now reads each node against VREF
+as the first gate leaves its rail by 2%, which gives 3.9% at ss_cold and
+3.7% at ff_cold, and prints the kick within the turn-off step.
+
 2 Buffer
 ========
 

@@ -34,8 +34,9 @@ or run that covers it here.
      - Every group node returns to VREF through its dump gate in a gap of 0.5
        to 1.5 ns after each rising CLK edge.
      - Rows alias_rejection and function_tt at every corner. The array_gap
-       run at ss_cold records each group node against VREF at the end of the
-       gap (section 2).
+       bench drives the array from the driver and reads each group node
+       against VREF at the end of the dump pulse at ss_cold and ff_cold, with
+       the dump's turn-off step (section 2).
    * - R2
      - A droop that scales with the connected group gives taps 0.94, 1.90,
        2.90, 1.97, 1.00 at ff_hot, or 48.9 dB, and test-mode tap 3 reads -1.3%.
@@ -256,9 +257,48 @@ tt,ss_cold,ff_hot`` with the array's layout key set).
 
 R1, extracted. At the end of a 0.5 ns gap the worst group node keeps 34.2%
 of its start offset at ss_cold (G1 N side), 2.4% at tt and 0.8% at ff_hot.
-Gaps of 0.8 and 1.24 ns give the same 34%, so the node is not settling
-slowly but moves after the dump gate opens. The cause is not found yet, and
-the case is on the pending list.
+Gaps of 0.8 and 1.24 ns give the same 34%, because that bench read every
+node 0.47 ns after the boundary, before its dump had ended.
+
+R1, with the driver. The array_gap bench now drives the extracted array from
+the driver's own gates, with phase sources that move at the falling CLK edge,
+and finds the end of the dump pulse in the same run (``signoff sim
+signoff/rhitap.toml array_gap --corner ss_cold`` and ``signoff sim
+benches/crossed.toml array_gap --corner ff_cold``). Each group node leaves a
+pair 27 to 197 mV from its held level and is read against VREF when the
+first gate of its dump switch leaves its rail. The table below gives the
+residue and the turn-off step, the node's move from there until both gates
+of the switch are off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 24 24
+
+   * - Corner
+     - Dump pulse (ns)
+     - Dump end after CLK (ns)
+     - Worst residue (%)
+     - Turn-off step (mV)
+   * - ss_cold
+     - 1.38
+     - 2.62
+     - 3.92 (G1 N side)
+     - +6 to +25 (P), -10 to -20 (N)
+   * - ff_cold
+     - 0.57
+     - 1.16
+     - 3.65 (G1 P side)
+     - -14 to -18 (P), -26 to -31 (N)
+
+Every node is within 5% of its offset at the end of the dump. The turn-off
+step has two parts. Each gate edge of the dump switch couples onto the node
+(about 150 fF) and onto VREF, the PMOS gate rising first and the NMOS gate
+falling one inverter later, which leaves a common step of about -22 mV at
+ff_cold and under 3 mV at ss_cold. Over the 0.34 to 0.62 ns that the switch
+takes to open, the node also integrates its group's signal current, so the P
+and N sides move apart in the ratio 1 to 2 to 3 of the groups. The common
+step joins the next pair as about 3 fC, 1.5 mV of common mode on its 2 pF. A reading at 10% or 50% of the gate swing already holds part of the
+step, which read 28 to 31% at the same corners.
 
 R3, extracted. The group nodes extract at 148.2 to 148.7 fF (P side) and
 157.0 to 157.8 fF (N side) at ss_cold. The three groups agree within
