@@ -127,6 +127,19 @@ with the 221 um resistor and the sensitivities of note 1.8, not a run), so
 the schematic no longer stands for the design. A floorplan with shorter
 group lines would restore the degeneration.
 
+1.10 Gap residue read inside the gate edges
+------------------------------------------
+
+Driven from the driver, the group nodes read 28 to 31% of their start offset
+at the end of the dump pulse when the end was taken at 10% of the dump gate's
+swing (``signoff sim signoff/rhitap.toml array_gap --corner ss_cold``,
+``signoff sim benches/crossed.toml array_gap --corner ff_cold``). Every node
+then sat 8 to 12 mV above its held level whatever its start, because the
+rising PMOS gate of the dump switch had already kicked the node and VREF
+before either device turned off. The bench now reads each node against VREF
+as the first gate leaves its rail by 2%, which gives 3.9% at ss_cold and
+3.7% at ff_cold, and prints the kick within the turn-off step.
+
 2 Buffer
 ========
 
@@ -181,6 +194,19 @@ A follower of W 12 L 1 pulled the read bus along through its gate while it
 was off, and the falling step took 51.6 ns at ss_cold behind the read gate.
 W 4 L 0.5 gives 38 ns (``signoff sim signoff/rhitap.toml buffer --corner
 ss_cold``).
+
+2.8 Sink headroom at the low edge of the common-mode window
+------------------------------------------------------------
+
+With the pair at 0.75 V and 132 mV of swing a side, the follower's output fell
+to 25 mV at ss_cold, 30 mV inside the sink's saturation edge, and the falling
+step took 53.2 ns (``signoff sim signoff/rhitap.toml buffer --corner
+ss_cold``, the pair at 0.75, 0.9 and 1.05 V). The follower ran at about 0.6 V
+of VGS in W 4. Four fingers of W 4 lower VGS by about 60 mV at the same
+current, so the lowest output is 79 mV and the sink keeps 24.3 mV at ss_cold.
+Settling is 44.3 ns there and the phase margin 61.1 degrees or more at every
+corner and level (``signoff sim signoff/rhitap.toml buffer --corner
+tt,ss_cold,ff_hot``), with the currents and the power unchanged.
 
 3 Sequencer and drivers
 =======================
