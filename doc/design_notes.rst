@@ -284,6 +284,237 @@ None is taken, because none meets 100 uW at tt, the AOI21 departs from the
 nested pulses of Rhitap architecture, section 3, and a driver change must be
 rerun through the whole circuit at every corner, which was not done.
 
+3.11 Phase latches and a self-timed gap
+---------------------------------------
+
+The driver of notes 3.7 to 3.10 is replaced. It holds 468 MOSFETs, against
+676 with the retiming flops, and has no CLKS output, because the sequencer
+now takes CLK and presents each window's phases from the falling edge in the
+middle of the window before.
+
+Each of the 34 phases passes a latch made of a transmission gate, an
+inverter and a keeper 4 um long. The latches are open while LATCHB is low
+and LATCH high, which follow DUMP through one and two inverters, so every
+phase moves once the gates are held by their pulses. The gate drivers take
+the latch's inverter output (QB), so that a kit-cell output of the sequencer
+sees only the inverter and the keeper when the latch opens. A rising CK
+pulls WIDE high through a NAND. WIDE drives two slow inverters in series
+(L = 0.35 and 1.2 um), and DUMP is the NOR of their outputs, high from the
+fall of the first to the rise of the second. The rise of the second also
+sets FIRED through an AOI whose pull-down is 0.6 um long, which ends WIDE
+after the dump gates have opened and holds it low until CK falls. The delay line therefore moves only inside the gap. At the
+falling edge the two clock inverters, FIRED and SAMPLE's second latch move,
+and nothing else.
+
+The gate drivers of the three kinds of switch are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Driver
+     - Moves
+   * - Steer (18)
+     - EN = NOR(QB, WIDE), ENB = NOT EN
+     - Off at the rise of WIDE, on at its fall
+   * - Dump (3)
+     - EN = NAND(QB, LATCHB), ENB = NOT EN
+     - On at the fall of LATCHB, off at its rise, not at all if the group stays dumped
+   * - Read and clear (12)
+     - EN = NOT(QB OR (WIDE AND ENB)), ENB = NOT EN
+     - Off when its latch moves, on at the fall of WIDE, not at all if it stays on
+
+SAMPLE is NOT(LR_QB OR F_B), which equals NAND(LR_Q, F). LR_QB is the
+inverted latched last_read and F_B is LR_QB passed by a latch open while CLK
+is low, so the rising edge moves only LR_QB and the falling edge only F_B.
+
+The driver bench (``signoff sim signoff/rhitap.toml driver --corner
+tt,ss_cold,ff_hot -j 3``) gives the figures below at -20 and 85 C. The latch
+opens and closes with DUMP, given in ns after CLK at mid-supply, which is the
+window the sequencer's outputs must be stable in. A held line is a read,
+clear or dump gate line that stays on across an edge, and its excursion is
+the largest departure from its rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt -20 C
+     - tt 85 C
+     - ss_cold -20 C
+     - ss_cold 85 C
+     - ff_hot -20 C
+     - ff_hot 85 C
+   * - gap_ns
+     - 0.828
+     - 0.863
+     - 1.444
+     - 1.362
+     - 0.551
+     - 0.627
+   * - wide_ns
+     - 1.637
+     - 1.782
+     - 2.563
+     - 2.633
+     - 1.151
+     - 1.321
+   * - gap_lead_ns
+     - 0.227
+     - 0.222
+     - 0.339
+     - 0.329
+     - 0.158
+     - 0.154
+   * - gap_trail_ns
+     - 0.307
+     - 0.358
+     - 0.749
+     - 0.714
+     - 0.134
+     - 0.216
+   * - bbm_start_ns
+     - 0.397
+     - 0.426
+     - 0.575
+     - 0.602
+     - 0.297
+     - 0.323
+   * - bbm_end_ns
+     - 0.227
+     - 0.274
+     - 0.266
+     - 0.359
+     - 0.172
+     - 0.215
+   * - bbm_read_read_ns
+     - 0.669
+     - 0.761
+     - 1.112
+     - 1.159
+     - 0.436
+     - 0.558
+   * - held_moves
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - held_excursion_mv
+     - 40
+     - 42
+     - 34
+     - 36
+     - 47
+     - 48
+   * - latch_open_ns
+     - 0.505
+     - 0.528
+     - 0.738
+     - 0.737
+     - 0.383
+     - 0.410
+   * - latch_close_ns
+     - 1.373
+     - 1.465
+     - 2.213
+     - 2.190
+     - 0.968
+     - 1.087
+   * - clk_to_sample_ns
+     - 0.328
+     - 0.334
+     - 0.494
+     - 0.489
+     - 0.240
+     - 0.248
+   * - driver_uw
+     - 82.2
+     - 86.5
+     - 65.1
+     - 67.4
+     - 102.9
+     - 115.6
+
+The driver's power row holds 100 uW at tt only, where the budget is set.
+
+3.12 Keepers fighting in SAMPLE's second latch
+----------------------------------------------
+
+The second latch of SAMPLE first took LR_Q, the storage node of the first
+latch. When it opened, the two keepers fought over the joined nodes, LR_Q
+fell in the middle of window 4 instead of at the start of window 2, and
+SAMPLE never fell (driver bench at tt). The second latch now takes LR_QB,
+which an inverter drives, and its own inverter gives F.
+
+3.13 Gap across the corners
+---------------------------
+
+With the second delay stage 1 um long the gap read 0.429 ns at ff_hot and
+-20 C, and at 1.25 um it read 1.519 ns at ss_cold and 85 C (driver bench,
+``--corner tt,ss_cold,ff_hot``). The gap spreads by a factor of 2.6 over the
+corners against the 3 that the 0.5 to 1.5 ns window allows, so the stage is
+1.18 um long, which gave 0.549 to 1.404 ns. It is 1.2 um long after the
+changes of notes 3.15 and 3.16, which give 0.551 to 1.444 ns.
+
+3.14 Simulation cost of the driver
+----------------------------------
+
+The alias deck at tt was cut to 0.8 us and run by hand on one thread with
+``rusage all``, as ``signoff sim signoff/rhitap.toml alias --corner tt
+--samples 0`` writes it, once with the flop driver and the falling-edge
+sequencer and once with the latch driver as first built, before the changes
+of notes 3.15 and 3.16. The table gives both runs, made on the same machine
+at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - CPU (s)
+     - Accepted points per us
+     - Rejected points per us
+   * - Retiming flops, 676 MOSFETs
+     - 403
+     - 8,473
+     - 3,043
+   * - Phase latches, 466 MOSFETs
+     - 250
+     - 6,658
+     - 2,030
+
+With the latch driver a window takes 191 accepted points. About 115 of them
+fall in the 3 ns after the rising CLK edge and about 46 in the 1.2 ns after
+the falling edge, where CLK, its two inverters, FIRED and the sequencer's
+outputs move. The rest of the window takes about 30.
+
+The whole alias run with that driver (``signoff sim signoff/rhitap.toml alias
+--corner tt --samples 0``) reads 47.479 dB, against 47.476 dB with the flop
+driver, and takes 1,465 CPU s (26 minutes of wall time).
+
+3.15 Latch write from the kit-cell sequencer at ss_cold
+-------------------------------------------------------
+
+With the 2 um keeper, the driver_cells bench at ss_cold never wrote a 1 into
+the latches. The sequencer's kit-cell output sagged from 1.62 to 1.29 V when
+the latch opened, the pass gate then barely conducted, and the latch node
+stopped at 0.76 V against the keeper. The gate drivers first hung on the
+latch node itself, which added 4 to 6 um of gate to it. They now take QB, and
+the keeper is 4 um long. A pass gate of twice the width was tried and loaded
+the latch clocks so much that the phases settled 0.1 ns after DUMP fell at
+every corner (``signoff sim signoff/rhitap.toml driver_cells --corner
+tt,ss_cold,ff_hot``).
+
+3.16 Dump gates behind the latch clock
+--------------------------------------
+
+Driving the dump gates from LATCHB, one stage behind DUMP, moved their
+opening later by about 0.3 ns, and bbm_end_ns fell to -0.007 ns at ss_cold
+(driver bench). The first delay stage is now 0.35 um long instead of 0.5 um
+and the AOI that ends WIDE has a 0.6 um pull-down instead of 0.25 um, which
+gives 0.172 ns or more at every corner.
+
 4 Benches
 =========
 

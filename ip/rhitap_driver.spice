@@ -51,33 +51,19 @@ xmnb  low B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 +     ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends rhitap_driver_aoi
 
-* Y = NOT((A1 OR A2) AND B)
-.subckt rhitap_driver_oai A1 A2 B Y VDD VSS wn=2 wp=2
-xmpa1 mid A1  VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-+     ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xmpa2 Y   A2  mid VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-+     ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xmpb  Y   B   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-+     ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xmna1 Y   A1  low VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-+     ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xmna2 Y   A2  low VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-+     ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xmnb  low B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-+     ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends rhitap_driver_oai
-
 * ----------------------------------------------------------------------------
 * Phase latch
 * ----------------------------------------------------------------------------
-* Transparent while GN is high and GP low. The keeper is 2 um long so that a
-* minimum pass gate writes over it at ss_cold.
+* Transparent while GN is high and GP low. The keeper is 4 um long so that a
+* minimum pass gate fed by a kit cell writes over it at ss_cold. Gates are driven from QB, so
+* that a kit-cell output sees only the inverter and the keeper when the latch
+* opens.
 .subckt rhitap_driver_latch D Q QB GN GP VDD VSS
 xtn  D  GN Q   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtp  D  GP Q   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv Q  QB     VDD VSS rhitap_driver_inv wn=0.42 wp=0.84
-xkp  Q  QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkn  Q  QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkp  Q  QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkn  Q  QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends rhitap_driver_latch
 
 * ----------------------------------------------------------------------------
@@ -90,21 +76,21 @@ xen    qb    WIDE EN  VDD VSS        rhitap_driver_nor wn=1 wp=2   $ two switch 
 xenb   EN    ENB      VDD VSS        rhitap_driver_inv wn=1 wp=2
 .ends rhitap_driver_steer
 
-* Read and clear: ENB falls only while WIDE_B is high or EN already is, so a
+* Read and clear: EN rises only while WIDE is low or EN already is high, so a
 * gate that stays on across a boundary does not move, one that turns on waits
 * for the end of the wide pulse, and one that turns off follows its latch.
-.subckt rhitap_driver_held PHASE WIDE_B LATCH LATCHB EN ENB VDD VSS
+.subckt rhitap_driver_held PHASE WIDE LATCH LATCHB EN ENB VDD VSS
 xlatch PHASE q   qb   LATCH LATCHB VDD VSS rhitap_driver_latch
-xenb   WIDE_B EN q ENB VDD VSS       rhitap_driver_oai wn=2 wp=2   $ series NMOS pull the P-side gates down
-xen    ENB   EN       VDD VSS        rhitap_driver_inv wn=1 wp=2
+xen    qb    WIDE ENB EN VDD VSS     rhitap_driver_aoi wn=1 wp=2   $ two switch gates and 20 fF of route
+xenb   EN    ENB      VDD VSS        rhitap_driver_inv wn=1 wp=2
 .ends rhitap_driver_held
 
-* Dump: ENB is the inverted latched phase, forced low while DUMP is high. ENB
-* carries 44 fF of dump gate, so the NOR is twice the size.
-.subckt rhitap_driver_dump PHASE DUMP LATCH LATCHB EN ENB VDD VSS
+* Dump: EN is the latched phase, forced high while LATCHB is low. ENB carries
+* 44 fF of dump gate, so its inverter is twice the size.
+.subckt rhitap_driver_dump PHASE LATCH LATCHB EN ENB VDD VSS
 xlatch PHASE q   qb   LATCH LATCHB VDD VSS rhitap_driver_latch
-xenb   q     DUMP ENB VDD VSS        rhitap_driver_nor wn=2 wp=4
-xen    ENB   EN       VDD VSS        rhitap_driver_inv wn=1 wp=2
+xen    qb    LATCHB EN VDD VSS       rhitap_driver_nand wn=2 wp=2
+xenb   EN    ENB      VDD VSS        rhitap_driver_inv wn=2 wp=4
 .ends rhitap_driver_dump
 
 * ----------------------------------------------------------------------------
@@ -144,20 +130,20 @@ xck     CLK_B  CK     VDD VSS          rhitap_driver_inv  wn=0.5  wp=1
 * WIDE through a slow AOI and holds it low until CK falls, so the delay line
 * moves only inside the gap and not at the falling edge.
 xwideb  CK     FIRED_B WIDE_B VDD VSS  rhitap_driver_nand wn=2    wp=2
-xwide   WIDE_B WIDE   VDD VSS          rhitap_driver_inv  wn=3    wp=6            $ 18 NOR inputs, about 70 fF, and route
-xdelay1 WIDE   DELAY1 VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.5   $ DUMP starts after the steer gates open
-xdelay2 DELAY1 DELAY2 VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.42 l=1.18  $ sets the gap
-xdump   DELAY1 DELAY2 DUMP   VDD VSS   rhitap_driver_nor  wn=1    wp=4            $ 3 NOR inputs and two latch clock inverters
-xfire   DELAY2 FIRED  CK FIRED_B VDD VSS rhitap_driver_aoi wn=0.42 wp=0.84 l1=0.25 $ WIDE ends after the dump gates open
+xwide   WIDE_B WIDE   VDD VSS          rhitap_driver_inv  wn=4    wp=8            $ 30 NOR and AOI inputs, about 110 fF, and route
+xdelay1 WIDE   DELAY1 VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84 l=0.35  $ DUMP starts after the steer gates open
+xdelay2 DELAY1 DELAY2 VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.42 l=1.2   $ sets the gap
+xdump   DELAY1 DELAY2 DUMP   VDD VSS   rhitap_driver_nor  wn=1    wp=4            $ latch clock inverter and route
+xfire   DELAY2 FIRED  CK FIRED_B VDD VSS rhitap_driver_aoi wn=0.42 wp=0.84 l1=0.6 $ WIDE ends after the dump gates open
 xfired  FIRED_B FIRED VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84
 
-* latch clocks, one stage behind DUMP so the phases move after it
-xlatchb DUMP   LATCHB VDD VSS          rhitap_driver_inv  wn=1    wp=2            $ 35 pass PMOS, about 35 fF, and route
+* latch clocks, behind DUMP so the phases move after it. The dump gates
+* follow LATCHB.
+xlatchb DUMP   LATCHB VDD VSS          rhitap_driver_inv  wn=1    wp=2            $ 35 pass PMOS, 3 NAND inputs and route
 xlatch  LATCHB LATCH  VDD VSS          rhitap_driver_inv  wn=1    wp=2            $ 35 pass NMOS and route
 
 * estimated wire loads, pulses and latch clocks across 35 drivers
 cwwide   WIDE    VSS  30f
-cwwideb  WIDE_B  VSS  20f
 cwdump   DUMP    VSS  10f
 cwlatch  LATCH   VSS  30f
 cwlatchb LATCHB  VSS  30f
@@ -165,13 +151,14 @@ cwlatchb LATCHB  VSS  30f
 * ----------------------------------------------------------------------------
 * SAMPLE
 * ----------------------------------------------------------------------------
-* F is the latched last_read passed again while CLK is low, so each edge of
-* CLK moves one input of the NAND and SAMPLE can't glitch. The second latch
-* takes LR_QB, because opening onto the first latch's own node would leave
-* the two keepers fighting over it.
+* F_B is LR_QB passed again while CLK is low, so each edge of CLK moves one
+* input of the NOR and SAMPLE can't glitch. The second latch takes LR_QB,
+* because opening onto the first latch's own node would leave the two keepers
+* fighting over it.
 xlr     LR     LR_Q   LR_QB LATCH LATCHB VDD VSS  rhitap_driver_latch
 xfall   LR_QB  F_B    F     CLK_B CK     VDD VSS  rhitap_driver_latch
-xsample LR_Q   F      SAMPLE VDD VSS              rhitap_driver_nand wn=1 wp=2    $ ADC strobe pin and route, about 40 fF
+xsampb  LR_QB  F_B    SAMPLE_B VDD VSS            rhitap_driver_nor  wn=0.42 wp=0.84
+xsample SAMPLE_B SAMPLE VDD VSS                   rhitap_driver_inv  wn=1    wp=2  $ ADC strobe pin and route, about 40 fF
 
 * ----------------------------------------------------------------------------
 * Switch drivers
@@ -194,20 +181,20 @@ xs3_2  S3_2 WIDE   LATCH LATCHB EN_S3_2 ENB_S3_2 VDD VSS rhitap_driver_steer
 xs3_3  S3_3 WIDE   LATCH LATCHB EN_S3_3 ENB_S3_3 VDD VSS rhitap_driver_steer
 xs3_4  S3_4 WIDE   LATCH LATCHB EN_S3_4 ENB_S3_4 VDD VSS rhitap_driver_steer
 xs3_5  S3_5 WIDE   LATCH LATCHB EN_S3_5 ENB_S3_5 VDD VSS rhitap_driver_steer
-xd1    D1   DUMP   LATCH LATCHB EN_D1   ENB_D1   VDD VSS rhitap_driver_dump
-xd2    D2   DUMP   LATCH LATCHB EN_D2   ENB_D2   VDD VSS rhitap_driver_dump
-xd3    D3   DUMP   LATCH LATCHB EN_D3   ENB_D3   VDD VSS rhitap_driver_dump
-xr0    R0   WIDE_B LATCH LATCHB EN_R0   ENB_R0   VDD VSS rhitap_driver_held
-xr1    R1   WIDE_B LATCH LATCHB EN_R1   ENB_R1   VDD VSS rhitap_driver_held
-xr2    R2   WIDE_B LATCH LATCHB EN_R2   ENB_R2   VDD VSS rhitap_driver_held
-xr3    R3   WIDE_B LATCH LATCHB EN_R3   ENB_R3   VDD VSS rhitap_driver_held
-xr4    R4   WIDE_B LATCH LATCHB EN_R4   ENB_R4   VDD VSS rhitap_driver_held
-xr5    R5   WIDE_B LATCH LATCHB EN_R5   ENB_R5   VDD VSS rhitap_driver_held
-xcl0   CL0  WIDE_B LATCH LATCHB EN_CL0  ENB_CL0  VDD VSS rhitap_driver_held
-xcl1   CL1  WIDE_B LATCH LATCHB EN_CL1  ENB_CL1  VDD VSS rhitap_driver_held
-xcl2   CL2  WIDE_B LATCH LATCHB EN_CL2  ENB_CL2  VDD VSS rhitap_driver_held
-xcl3   CL3  WIDE_B LATCH LATCHB EN_CL3  ENB_CL3  VDD VSS rhitap_driver_held
-xcl4   CL4  WIDE_B LATCH LATCHB EN_CL4  ENB_CL4  VDD VSS rhitap_driver_held
-xcl5   CL5  WIDE_B LATCH LATCHB EN_CL5  ENB_CL5  VDD VSS rhitap_driver_held
+xd1    D1   LATCH LATCHB        EN_D1   ENB_D1   VDD VSS rhitap_driver_dump
+xd2    D2   LATCH LATCHB        EN_D2   ENB_D2   VDD VSS rhitap_driver_dump
+xd3    D3   LATCH LATCHB        EN_D3   ENB_D3   VDD VSS rhitap_driver_dump
+xr0    R0   WIDE   LATCH LATCHB EN_R0   ENB_R0   VDD VSS rhitap_driver_held
+xr1    R1   WIDE   LATCH LATCHB EN_R1   ENB_R1   VDD VSS rhitap_driver_held
+xr2    R2   WIDE   LATCH LATCHB EN_R2   ENB_R2   VDD VSS rhitap_driver_held
+xr3    R3   WIDE   LATCH LATCHB EN_R3   ENB_R3   VDD VSS rhitap_driver_held
+xr4    R4   WIDE   LATCH LATCHB EN_R4   ENB_R4   VDD VSS rhitap_driver_held
+xr5    R5   WIDE   LATCH LATCHB EN_R5   ENB_R5   VDD VSS rhitap_driver_held
+xcl0   CL0  WIDE   LATCH LATCHB EN_CL0  ENB_CL0  VDD VSS rhitap_driver_held
+xcl1   CL1  WIDE   LATCH LATCHB EN_CL1  ENB_CL1  VDD VSS rhitap_driver_held
+xcl2   CL2  WIDE   LATCH LATCHB EN_CL2  ENB_CL2  VDD VSS rhitap_driver_held
+xcl3   CL3  WIDE   LATCH LATCHB EN_CL3  ENB_CL3  VDD VSS rhitap_driver_held
+xcl4   CL4  WIDE   LATCH LATCHB EN_CL4  ENB_CL4  VDD VSS rhitap_driver_held
+xcl5   CL5  WIDE   LATCH LATCHB EN_CL5  ENB_CL5  VDD VSS rhitap_driver_held
 
 .ends rhitap_driver
