@@ -464,9 +464,9 @@ changes of notes 3.15 and 3.16, which give 0.551 to 1.444 ns.
 The alias deck at tt was cut to 0.8 us and run by hand on one thread with
 ``rusage all``, as ``signoff sim signoff/rhitap.toml alias --corner tt
 --samples 0`` writes it, once with the flop driver and the falling-edge
-sequencer and once with the latch driver as first built, before the changes
-of notes 3.15 and 3.16. The table gives both runs, made on the same machine
-at the same time.
+sequencer and with the latch driver before and after the changes of notes
+3.15 and 3.16. The table gives the three runs, made on the same machine
+within the same hour.
 
 .. list-table::
    :header-rows: 1
@@ -483,6 +483,10 @@ at the same time.
      - 250
      - 6,658
      - 2,030
+   * - Phase latches after notes 3.15 and 3.16, 468 MOSFETs
+     - 258
+     - 6,734
+     - 2,074
 
 With the latch driver a window takes 191 accepted points. About 115 of them
 fall in the 3 ns after the rising CLK edge and about 46 in the 1.2 ns after
@@ -514,6 +518,27 @@ opening later by about 0.3 ns, and bbm_end_ns fell to -0.007 ns at ss_cold
 (driver bench). The first delay stage is now 0.35 um long instead of 0.5 um
 and the AOI that ends WIDE has a 0.6 um pull-down instead of 0.25 um, which
 gives 0.172 ns or more at every corner.
+
+3.17 Kit-cell phases settle after the gap
+-----------------------------------------
+
+The synthesised sequencer drives S1_5 from an a21oi_1 and R5 from a nor2_1,
+whose outputs rise through series PMOS. Through the latch's pass gate they
+come within 10% of VDD 0.119 ns after DUMP falls at tt, 0.096 ns after at
+ss_cold and 0.105 ns after at ff_hot (gap_trail_ns of the driver_cells bench, ``signoff sim
+signoff/rhitap.toml driver_cells --corner tt,ss_cold,ff_hot``), while the
+Icarus sequencer of the driver bench leaves 0.134 ns or more. The latches
+close two stages after DUMP falls and the steer, read and clear gates move
+only at the end of WIDE, so the switches take the right phase, but the gap
+does not yet end after every latched phase has settled with the kit-cell
+sequencer. This is open.
+
+3.18 Step cap of the driver bench
+---------------------------------
+
+The driver bench caps the step at 0.5 ns instead of 20 ps. At tt and -20 C
+every timing figure moves by 2 ps or less and driver_uw by 0.5 uW, and the
+run takes 71 CPU s instead of 309 CPU s.
 
 4 Benches
 =========
