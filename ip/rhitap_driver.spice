@@ -55,9 +55,9 @@ xmnb  low B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 * Phase latch
 * ----------------------------------------------------------------------------
 * Transparent while GN is high and GP low. The keeper is 4 um long so that a
-* minimum pass gate fed by a kit cell writes over it at ss_cold. Gates are driven from QB, so
-* that a kit-cell output sees only the inverter and the keeper when the latch
-* opens.
+* minimum pass gate fed by a kit cell writes over it at ss_cold. Gates are
+* driven from QB, so that a kit-cell output sees only the inverter and the
+* keeper when the latch opens.
 .subckt rhitap_driver_latch D Q QB GN GP VDD VSS
 xtn  D  GN Q   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtp  D  GP Q   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -139,10 +139,10 @@ xfired  FIRED_B FIRED VDD VSS          rhitap_driver_inv  wn=0.42 wp=0.84
 
 * latch clocks, behind DUMP so the phases move after it. The dump gates
 * follow LATCHB.
-xlatchb DUMP   LATCHB VDD VSS          rhitap_driver_inv  wn=1    wp=2            $ 35 pass PMOS, 3 NAND inputs and route
-xlatch  LATCHB LATCH  VDD VSS          rhitap_driver_inv  wn=1    wp=2            $ 35 pass NMOS and route
+xlatchb DUMP   LATCHB VDD VSS          rhitap_driver_inv  wn=1    wp=2            $ 34 pass PMOS, 3 NAND inputs and route
+xlatch  LATCHB LATCH  VDD VSS          rhitap_driver_inv  wn=1    wp=2            $ 34 pass NMOS and route
 
-* estimated wire loads, pulses and latch clocks across 35 drivers
+* estimated wire loads, pulses and latch clocks across 34 latches
 cwwide   WIDE    VSS  30f
 cwdump   DUMP    VSS  10f
 cwlatch  LATCH   VSS  30f
