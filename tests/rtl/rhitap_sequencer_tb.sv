@@ -44,11 +44,12 @@ module rhitap_sequencer_tb;
     endfunction
 
     // ------------------------------------------------------------------------
-    // Reference model, advanced at each rising edge
+    // Reference model, advanced at each falling edge
     // ------------------------------------------------------------------------
-    // Window 0 begins at the third rising edge after RST_N rises. The window
-    // before it is 17 with every group dumped. Test controls are sampled from
-    // the first edge after RST_N rises, and a value takes effect at the first
+    // window is the window the sequencer presents. Window 0 begins at the
+    // third falling edge after RST_N rises, and the window before it is 17
+    // with every group dumped. Test controls are sampled from the first
+    // falling edge after RST_N rises, and a value takes effect at the first
     // window 0 that opens two or more edges after it was sampled.
     int         edges = 0;
     int         window = IDLE;
@@ -62,7 +63,7 @@ module rhitap_sequencer_tb;
         {mode, heard_1, heard_2} = '0;
     end
 
-    always @(posedge CLK) if (RST_N) begin
+    always @(negedge CLK) if (RST_N) begin
         edges++;
         if (edges == 2) begin
             window = 17;
@@ -153,19 +154,20 @@ module rhitap_sequencer_tb;
         charged = (charged | steer_g1 | steer_g2 | steer_g3) & ~clear;
     endtask
 
-    always @(negedge CLK) check_window();
+    // Phases move at the falling edge and are checked at the rising edge
+    always @(posedge CLK) check_window();
 
     // ------------------------------------------------------------------------
     // Stimulus helpers
     // ------------------------------------------------------------------------
     task automatic wait_windows(int count);
-        repeat (count) @(posedge CLK);
+        repeat (count) @(negedge CLK);
     endtask
 
     task automatic wait_window(int target);
-        @(posedge CLK) #1;
+        @(negedge CLK) #1;
         while (window != target)
-            @(posedge CLK) #1;
+            @(negedge CLK) #1;
     endtask
 
     // ------------------------------------------------------------------------
