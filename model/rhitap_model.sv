@@ -78,25 +78,29 @@ module rhitap_model (
     );
 
     // ------------------------------------------------------------------------
-    // Retiming flops and SAMPLE
+    // Retiming latches and SAMPLE
     // ------------------------------------------------------------------------
-    // The driver's flops carry no reset, and take the sequencer's phases at
-    // the edge that opens their window.
+    // The sequencer presents a window's phases from the falling edge before
+    // it. The driver's latches carry no reset and are open only during the
+    // gap after each rising edge, so the switches take the phases there.
+    logic       gap_open = 1'b0;
     logic [5:0] steer_q [1:GROUPS];
     logic [5:0] read_q, clear_q;
     logic       last_read_q, last_read_f;
 
-    always_ff @(posedge CLK) begin
-        steer_q[1]  <= steer_g1;
-        steer_q[2]  <= steer_g2;
-        steer_q[3]  <= steer_g3;
-        read_q      <= read;
-        clear_q     <= clear;
-        last_read_q <= last_read;
-    end
+    always_latch
+        if (gap_open) begin
+            steer_q[1]  <= steer_g1;
+            steer_q[2]  <= steer_g2;
+            steer_q[3]  <= steer_g3;
+            read_q      <= read;
+            clear_q     <= clear;
+            last_read_q <= last_read;
+        end
 
-    always_ff @(negedge CLK)
-        last_read_f <= last_read_q;
+    always_latch
+        if (!CLK)
+            last_read_f <= last_read_q;
 
     assign SAMPLE = ~(last_read_q & last_read_f);
 
@@ -189,7 +193,7 @@ module rhitap_model (
         bus_pair = NONE;
     endfunction
 
-    // At the end of the gap the retimed phases close their gates. A joining
+    // At the end of the gap the latched phases close their gates. A joining
     // node shares its leftover charge with the pair, and a read pair shares
     // its charge with the bus.
     function automatic void close_switches();
@@ -214,7 +218,9 @@ module rhitap_model (
     always @(posedge CLK) begin
         advance();
         open_switches();
+        gap_open = 1'b1;
         #(gap * 1e9);
+        gap_open = 1'b0;
         advance();
         close_switches();
     end
