@@ -30,7 +30,8 @@ module logic_reset_tb;
     // Unknown outputs
     // ------------------------------------------------------------------------
     // Every output bit is watched from just after RST_N first falls to the
-    // end, at each change and at each falling CLK edge.
+    // end, at each change and at each rising CLK edge, half a period after
+    // the flops move.
     logic [33:0] unknown_seen = '0;
     logic        watching = 1'b0;
 
@@ -43,7 +44,7 @@ module logic_reset_tb;
     endtask
 
     always @(outputs) if (watching) #0.01 note_unknowns();
-    always @(negedge CLK) if (watching) note_unknowns();
+    always @(posedge CLK) if (watching) note_unknowns();
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -56,32 +57,33 @@ module logic_reset_tb;
 
         // clock running in reset
         #5 clock_on = 1'b1;
-        repeat (3) @(posedge CLK);
+        repeat (3) @(negedge CLK);
 
         // release in the middle of a window, then normal mode over three frames
         TEST_EN  = 1'b0;
         TEST_SEL = 2'd0;
         #7 RST_N = 1'b1;
-        repeat (60) @(posedge CLK);
+        repeat (60) @(negedge CLK);
 
         // each group in test mode
         for (int sel = 1; sel < 4; sel++) begin
             #3 {TEST_EN, TEST_SEL} = {1'b1, 2'(sel)};
-            repeat (40) @(posedge CLK);
+            repeat (40) @(negedge CLK);
         end
 
         // reset in the middle of a test-mode window, released close to an edge
         #11 RST_N = 1'b0;
-        repeat (4) @(posedge CLK);
+        repeat (4) @(negedge CLK);
         #(PERIOD - 0.05) RST_N = 1'b1;
-        repeat (60) @(posedge CLK);
+        repeat (60) @(negedge CLK);
 
         // reset with the clock stopped high
+        @(posedge CLK);
         #2 clock_on = 1'b0;
         #20 RST_N = 1'b0;
         #20 RST_N = 1'b1;
         #20 clock_on = 1'b1;
-        repeat (40) @(posedge CLK);
+        repeat (40) @(negedge CLK);
 
         $display("reset_unknowns = %0d", $countones(unknown_seen));
         $finish;

@@ -56,19 +56,19 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Reference window and mode
     // ------------------------------------------------------------------------
-    // window is the window the sequencer presents, which the switches enter at
-    // the next rising edge. It presents window 17 with every group dumped from
-    // the second rising edge after RST_N rises, and window 0 from the third.
-    // The test controls are sampled at every edge from the first, and a value
-    // sampled at edge e becomes the mode of a window 0 presented from edge
-    // e + 2 or later.
+    // window is the window the sequencer presents from a falling edge, which
+    // the switches enter at the next rising edge. It presents window 17 with
+    // every group dumped from the second falling edge after RST_N rises, and
+    // window 0 from the third. The test controls are sampled at every falling
+    // edge from the first, and a value sampled at edge e becomes the mode of a
+    // window 0 presented from edge e + 2 or later.
     int         edges = 0;
     int         window = IDLE;
     logic       groups_idle = 1'b1;
     logic [2:0] mode = '0;
     logic [2:0] heard[2] = '{default: '0};
 
-    always @(posedge CLK or negedge RST_N)
+    always @(negedge CLK or negedge RST_N)
         if (!RST_N) begin
             edges       = 0;
             window      = IDLE;
@@ -186,14 +186,22 @@ module logic_tb;
         charged = (charged | steer_g1 | steer_g2 | steer_g3) & ~clear;
     endtask
 
-    always @(negedge CLK) check_window();
+    // Phases move at the falling edge and are checked at the rising edge
+    always @(posedge CLK) check_window();
+
+    // Window of the switches, taken at the rising edge that opens it
+    int switch_window = IDLE;
+
+    always @(posedge CLK) switch_window = window;
 
     // ------------------------------------------------------------------------
     // SAMPLE
     // ------------------------------------------------------------------------
-    // SAMPLE rises with the first read window of a pair at the switches and
-    // falls at the falling CLK edge of its third, once every three windows.
-    // The switches then sit in a window 3k+1, so the sequencer presents 3k+2.
+    // SAMPLE rises with the first read window of a pair at the switches, a
+    // window 3k+2, and falls at the falling CLK edge of its third, a window
+    // 3k+1, once every three windows. The sequencer moves to the next window
+    // at that falling edge, so the fall is checked against the switches'
+    // window and the rise against the presented one.
     realtime last_rise = 0.0, last_fall = 0.0;
     int      falls = 0;
     int      windows_since_fall = 0;
@@ -202,7 +210,7 @@ module logic_tb;
 
     always @(posedge SAMPLE) if (RST_N && falls > 0) begin
         last_rise = $realtime;
-        if (CLK !== 1'b1 || window % 3 != 0)
+        if (CLK !== 1'b1 || window % 3 != 2)
             fail($sformatf("SAMPLE rises in window %0d with CLK %b", window, CLK));
         if (last_rise - last_fall < 0.49 * PERIOD || last_rise - last_fall > 0.51 * PERIOD)
             fail($sformatf("SAMPLE low for %0.3f ns", last_rise - last_fall));
@@ -210,8 +218,8 @@ module logic_tb;
 
     always @(negedge SAMPLE) if (RST_N) begin
         sample_value = vout;
-        if (CLK !== 1'b0 || window % 3 != 2)
-            fail($sformatf("SAMPLE falls in window %0d with CLK %b", window, CLK));
+        if (CLK !== 1'b0 || switch_window % 3 != 1)
+            fail($sformatf("SAMPLE falls in switch window %0d with CLK %b", switch_window, CLK));
         if (falls > 0 && ($realtime - last_fall < 2.99 * PERIOD || $realtime - last_fall > 3.01 * PERIOD))
             fail($sformatf("SAMPLE falls %0.3f ns after the last fall", $realtime - last_fall));
         last_fall = $realtime;
@@ -220,8 +228,8 @@ module logic_tb;
         windows_since_fall = 0;
     end
 
-    // last_read is first presented at the fourth edge after release, so
-    // SAMPLE first falls within nine windows of it.
+    // last_read is first presented at the fourth falling edge after release,
+    // so SAMPLE first falls within nine windows of it.
     always @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
             falls              = 0;
@@ -238,9 +246,9 @@ module logic_tb;
     // Stimulus helpers
     // ------------------------------------------------------------------------
     task automatic wait_window(int target);
-        @(posedge CLK) #1;
+        @(negedge CLK) #1;
         while (window != target)
-            @(posedge CLK) #1;
+            @(negedge CLK) #1;
     endtask
 
     task automatic wait_samples(int count);
@@ -350,7 +358,7 @@ module logic_tb;
         #9 RST_N = 1'b0;
         #1 if (phases != reset_state)
             fail($sformatf("phases %b just after RST_N falls", phases));
-        repeat (4) @(posedge CLK);
+        repeat (4) @(negedge CLK);
         #3 RST_N = 1'b1;
         settled_output("test output of G3 after reset", value);
         if (!near(value, steady[2], 1e-3 * (steady[2] < 0 ? -steady[2] : steady[2]) + 1e-9))
