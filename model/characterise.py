@@ -28,7 +28,7 @@ LEAD = 2                # idle windows before window 0, every pair cleared
 WINDOWS = 30            # windows of the schedule in each run
 RUNS = 2                # runs, each with its own input sequence, two at a time
 LEVEL = 0.05            # differential input step, V
-PHASE_DELAY = 3e-9      # presented phases move this long after the edge
+PHASE_DELAY = 1e-9      # presented phases move this long after the falling edge
 INPUT_DELAY = 0.55e-9   # input moves inside the gap, every steer gate open
 GAP_SAMPLE = 0.45e-9    # pair and bus voltages taken here, after the gates open
 LATE_SAMPLE = 0.1e-9    # and this long before each edge, the gates still closed
@@ -72,7 +72,7 @@ def edge(index):
 
 
 def pwl(levels, delay):
-    """PWL text of levels that each move at the edge before their own, plus delay."""
+    """PWL text of levels that each move at the rising edge before their own, plus delay."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
@@ -105,7 +105,7 @@ def deck(run, header, netlist, vdd):
         "rclk    clk_s   clk     100",
         "",
         "xbias   vdd vss ibias vbn vbp vbpc ibufp ibufn rhitap_bias",
-        "xdriver vdd vss clk clks " + " ".join(f"q_{name}" for name in PHASES + ["lr"]),
+        "xdriver vdd vss clk " + " ".join(f"q_{name}" for name in PHASES + ["lr"]),
         "+ " + " ".join(f"{name} {name}b" for name in PHASES) + " sample rhitap_driver",
         "xarray  vdd vss vref inp inn vbn vbp vbpc rdp rdn",
         "+ " + " ".join(f"{name} {name}b" for name in PHASES) + " rhitap_array",
@@ -114,10 +114,9 @@ def deck(run, header, netlist, vdd):
         "cadcp   outp    0       1.015p",
         "cadcn   outn    0       1.015p",
         "cstrobe sample  0       10f",
-        "cclks   clks    0       30f",
     ]
     lines += [f"cw{name}  {name}  0  20f\ncw{name}b {name}b 0  20f" for name in PHASES]
-    lines += [f"vq_{name} q_{name} 0 pwl({pwl([vdd * phase[name] for phase in phases], PHASE_DELAY)})"
+    lines += [f"vq_{name} q_{name} 0 pwl({pwl([vdd * phase[name] for phase in phases], PERIOD / 2 + PHASE_DELAY)})"
               for name in PHASES + ["lr"]]
     levels = np.concatenate([np.zeros(LEAD), inputs(run), [0.0]])
     lines += [
