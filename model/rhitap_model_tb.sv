@@ -80,6 +80,8 @@ module rhitap_model_tb;
     // ------------------------------------------------------------------------
     // Reset
     // ------------------------------------------------------------------------
+    // Released with a rising edge, half a period from the sequencer's edges,
+    // as the whole-circuit benches release it
     initial begin
         #(2.5 * PERIOD);
         RST_N = 1'b1;
