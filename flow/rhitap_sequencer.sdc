@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# rhitap_sequencer.sdc -- sequencer timing into the driver's retiming flops
+# rhitap_sequencer.sdc -- sequencer timing into the driver's phase latches
 # ----------------------------------------------------------------------------
 # ----------------------------------------------------------------------------
 # Clock and derates
@@ -22,24 +22,23 @@ set asynchronous [get_ports {RST_N TEST_EN TEST_SEL[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $asynchronous
-# one driver flop's pass gate and its route
+# one driver latch's input and its route
 set_load 0.01 $phases
 
 # ----------------------------------------------------------------------------
-# Retiming flops in the driver
+# Phase latches in the driver
 # ----------------------------------------------------------------------------
-# The driver's flops take each phase from CLK+0.59 to CLK+0.77 ns at ss_cold
-# and from CLK+0.38 to CLK+0.49 ns at ff_hot (driver bench), each window
-# widened by 0.1 ns. Both corners share one session, and a phase must settle
-# before the earlier start and hold past the later end. This block is clocked
-# by the driver's CLKS, which lags CLK by up to 0.92 ns (clk_to_clks_ns at
-# ss_cold). Setup takes that lag off the start, and hold takes no credit for it.
-set window_start [expr {min(0.59, 0.38) - 0.1}]
-set window_end   [expr {max(0.77, 0.49) + 0.1}]
-set clks_lag     0.92
+# Every flop launches at the falling edge, and the driver's latches take the
+# phases while its dump pulse is high after the next rising edge. The window
+# is an estimate from the gap budget, CLK+0.45 to CLK+1.65 ns at ss_cold and
+# CLK+0.25 to CLK+0.85 ns at ff_hot, until the driver bench gives it. Each
+# window is widened by 0.1 ns. Both corners share one session, so a phase
+# must settle before the earlier opening and hold past the later closing.
+set latch_open  [expr {min(0.45, 0.25) - 0.1}]
+set latch_close [expr {max(1.65, 0.85) + 0.1}]
 
-set_output_delay -clock CLK -max [expr {$clks_lag - $window_start}] $phases
-set_output_delay -clock CLK -min [expr {-$window_end}]              $phases
+set_output_delay -clock CLK -max [expr {-$latch_open}]  $phases
+set_output_delay -clock CLK -min [expr {-$latch_close}] $phases
 
 # ----------------------------------------------------------------------------
 # Asynchronous inputs
