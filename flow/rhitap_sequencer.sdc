@@ -29,13 +29,17 @@ set_load 0.01 $phases
 # Phase latches in the driver
 # ----------------------------------------------------------------------------
 # Every flop launches at the falling edge, and the driver's latches take the
-# phases while its dump pulse is high after the next rising edge. The window
-# is an estimate from the gap budget, CLK+0.45 to CLK+1.65 ns at ss_cold and
-# CLK+0.25 to CLK+0.85 ns at ff_hot, until the driver bench gives it. Each
-# window is widened by 0.1 ns. Both corners share one session, so a phase
-# must settle before the earlier opening and hold past the later closing.
-set latch_open  [expr {min(0.45, 0.25) - 0.1}]
-set latch_close [expr {max(1.65, 0.85) + 0.1}]
+# phases while its dump pulse is high after the next rising edge. The driver
+# bench gives the pulse in ns after that edge (latch_open_ns and
+# latch_close_ns of signoff sim signoff/rhitap.toml driver --corner
+# ss_cold,ff_hot, each at -20 and 85 C). Both corners share one session, so a
+# phase must settle before the earliest opening and hold past the latest
+# closing. The latch clocks follow the dump pulse by two inverters, so the
+# closing is widened by 0.3 ns and the opening by 0.1 ns.
+#                          ss_cold        ff_hot
+#                          -20 C  85 C    -20 C  85 C
+set latch_open  [expr {min(1.111, 1.161,  0.578, 0.636) - 0.1}]
+set latch_close [expr {max(2.505, 2.581,  1.146, 1.300) + 0.3}]
 
 set_output_delay -clock CLK -max [expr {-$latch_open}]  $phases
 set_output_delay -clock CLK -min [expr {-$latch_close}] $phases
