@@ -528,3 +528,42 @@ sequencer is clocked by the driver's CLKS, which lags CLK by 0.47 to 0.92 ns
 hold no credit for it, so hold is about 0.5 ns harder than needed at ff_hot
 and the repair adds the hold buffers. Hold slack is 0.148 ns at the fast
 corner (``signoff sim signoff/rhitap.toml flow``).
+
+6.9 SAMPLE checked against a window that moves with it
+-----------------------------------------------------
+
+Once the sequencer moved to the falling edge, the logic bench read 1565
+failures, every one a rise of SAMPLE reported in the wrong window. At a
+rising edge the sequencer now presents the window that the switches enter,
+where it used to present the next one already. The rise is now checked
+against the presented window (3k+2), and the fall against the switches'
+window taken at the rising edge (3k+1), because the presented window moves at
+the falling edge where SAMPLE falls. The bench reads 0 failures and 0 unknown
+outputs (``signoff sim signoff/rhitap.toml logic``).
+
+6.10 Block-run samples before the latched driver's gates open
+-------------------------------------------------------------
+
+The first model run with the latched driver stopped, because its steer gates
+open 0.53 ns after the rising edge and close 2.34 ns after it at tt, after
+the pair samples at 0.45 ns and the input step at 0.55 ns. The samples are
+now taken at 1.05 ns and the input moves at 1.15 ns. The driver bench opens
+every steer gate by 0.95 ns at ss_cold and closes none before 1.67 ns at
+ff_hot (``signoff sim signoff/rhitap.toml driver --corner ss_cold,ff_hot``),
+so both instants fall inside the gap at every corner. The model then reads
+48.97 dB of alias rejection (``signoff sim signoff/rhitap.toml model --corner
+tt``).
+
+6.11 Hold slack of the falling-edge sequencer
+---------------------------------------------
+
+Held to the latch window of the driver bench, the phase outputs have 11.56 ns
+of hold slack at the fast corner and 9.25 ns of setup slack at the slow
+corner, and the repair adds one hold buffer in place of 19. The flow's hold
+row still reads 0.181 ns (``signoff sim signoff/rhitap.toml flow``), because
+it takes the worst path of the block, and that is the reset synchroniser's
+flop-to-flop path (reset_sync[0] to reset_sync[1]), which the change of edge
+does not touch. The output figures are OpenSTA's report_checks to the
+outputs on that run's routed netlist and parasitics. The kit has no
+falling-edge flop with a set alone, so johnson[8] is a rising-edge dfstp_1
+behind an inverter on its clock, in the Yosys netlist and in the routed one.
