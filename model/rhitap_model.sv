@@ -78,7 +78,7 @@ module rhitap_model (
     );
 
     // ------------------------------------------------------------------------
-    // Retiming latches and SAMPLE
+    // Phase latches and SAMPLE
     // ------------------------------------------------------------------------
     // The sequencer presents a window's phases from the falling edge before
     // it. The driver's latches carry no reset and are open only during the
