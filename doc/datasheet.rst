@@ -25,11 +25,12 @@ buffer per side into the ADC's sampling capacitor, so the output rate is
 onto the channel. A pair is held at VREF by its clear gate until it starts
 again.
 
-A sequencer in SystemVerilog makes the 33 switch phases from CLK. It presents
-the phases of the next window, and one flop per phase in the driver block
-retimes them at the edge that opens the window. For a gap of 0.5 to 1.5 ns
-after every rising CLK edge the driver dumps every group node to VREF, so no
-charge is carried from one capacitor to the next.
+A sequencer in SystemVerilog makes the 33 switch phases from CLK. Clocked on
+the falling edge, it presents the phases of each window from the middle of
+the window before, and one latch per phase in the driver block passes them
+inside the gap after the rising edge that opens the window. For a gap of 0.5
+to 1.5 ns after every rising CLK edge the driver dumps every group node to
+VREF, so no charge is carried from one capacitor to the next.
 
 The block diagram is shown below.
 
@@ -384,10 +385,12 @@ longer than 13.9 ns must alternate two sampling capacitors.
 5.3 Reset and test mode
 -----------------------
 
-RST_N is asserted asynchronously and released through two flops, and window 0
-reaches the switches at the fourth rising CLK edge after the release. TEST_EN
-and TEST_SEL pass through two synchronising flops and take effect at the first
-window 0 that follows them by two edges.
+RST_N is asserted asynchronously and released through two flops on the
+falling CLK edge. The sequencer presents window 0 from the third falling edge
+after the release, and the switches enter it at the next rising edge, three
+periods after a release on a rising edge. TEST_EN and TEST_SEL pass through
+two synchronising flops and take effect at the first window 0 that follows
+them by two falling edges.
 
 The first samples after a change are not valid. A pair is sampled about eight
 windows after it starts, no output marks window 0, and the read bus keeps
