@@ -309,7 +309,8 @@ module logic_tb;
 
         // Normal mode sums the test-mode outputs of positions 0 to 4, each
         // diluted by the node capacitance of every group that joins the pair
-        // after it. Carry and droop are below 0.3% at the model's defaults.
+        // after it. Carry and droop move the sum by under 0.5% at the model's
+        // defaults.
         for (int g = 1; g <= 3; g++)
             kept[g] = dut.cap / (dut.cap + dut.cnode[g]);
         predicted = tap[1] * kept[2] * kept[3] * kept[2] * kept[1] + tap[2] * kept[3] * kept[2] * kept[1]
