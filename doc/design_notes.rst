@@ -776,20 +776,21 @@ outputs (``signoff sim signoff/rhitap.toml logic``).
 -------------------------------------------------------------
 
 The first model run with the latched driver stopped, because its steer gates
-open 0.53 ns after the rising edge and close 2.34 ns after it at tt, after
-the pair samples at 0.45 ns and the input step at 0.55 ns. The samples are
-now taken at 1.05 ns and the input moves at 1.15 ns. The driver bench opens
-every steer gate by 0.95 ns at ss_cold and closes none before 1.67 ns at
-ff_hot (``signoff sim signoff/rhitap.toml driver --corner ss_cold,ff_hot``),
-so both instants fall inside the gap at every corner. The model then reads
-48.97 dB of alias rejection (``signoff sim signoff/rhitap.toml model --corner
-tt``).
+open 0.53 ns after the rising edge at tt, later than the pair samples at
+0.45 ns and the input step at 0.55 ns. The samples are
+now taken at 1.05 ns and the input moves at 1.15 ns. The driver with
+inverted latch outputs opens every steer gate by 0.72 ns at ss_cold and
+closes none before 1.52 ns at ff_hot (``signoff sim signoff/rhitap.toml
+driver --corner ss_cold,ff_hot``), so both instants fall inside the gap at
+every corner. The model then reads 49.06 dB of alias rejection (``signoff sim
+signoff/rhitap.toml model --corner tt``). Its fit gives G1 a carry of 9.9%
+of the node's last voltage, against -0.7% with the flop driver.
 
 6.11 Hold slack of the falling-edge sequencer
 ---------------------------------------------
 
-Held to the latch window of the driver bench, the phase outputs have 11.56 ns
-of hold slack at the fast corner and 9.25 ns of setup slack at the slow
+Held to the latch window of the driver bench, the phase outputs have 11.93 ns
+of hold slack at the fast corner and 9.05 ns of setup slack at the slow
 corner, and the repair adds one hold buffer in place of 19. The flow's hold
 row still reads 0.181 ns (``signoff sim signoff/rhitap.toml flow``), because
 it takes the worst path of the block, and that is the reset synchroniser's

@@ -24,16 +24,16 @@ module rhitap_model (
     // per volt of half the differential input, so a steered group moves its
     // pair by gm * integral(vin) / (C + cnode). The defaults are the model
     // bench's fit at tt on the extracted array, and the plusargs
-    // (+gm_g1=44.1e-6 and so on) set them at time 0.
+    // (+gm_g1=43.9e-6 and so on) set them at time 0.
     real cap         = 2.0e-12;   // integration capacitor, a side
-    real gap         = 1.81e-9;   // steer gates open, group currents to VREF
-    real cbus        = 82e-15;    // read bus and buffer input, a side
+    real gap         = 1.80e-9;   // steer gates open, group currents to VREF
+    real cbus        = 83e-15;    // read bus and buffer input, a side
     real buffer_gain = 0.978;
-    real gm          [1:GROUPS] = '{44.1e-6, 87.9e-6, 131.2e-6};
-    real cnode       [1:GROUPS] = '{172e-15, 164e-15, 149e-15};
-    real gout        [1:GROUPS] = '{18e-9, 42e-9, 65e-9};
-    real carry       [1:GROUPS] = '{0.053, -0.004, 0.0};
-    real switch_gain [1:GROUPS] = '{1.0021, 1.0021, 1.0021};
+    real gm          [1:GROUPS] = '{43.9e-6, 87.4e-6, 129.9e-6};
+    real cnode       [1:GROUPS] = '{172e-15, 159e-15, 137e-15};
+    real gout        [1:GROUPS] = '{18e-9, 43e-9, 67e-9};
+    real carry       [1:GROUPS] = '{0.099, 0.007, 0.0};
+    real switch_gain [1:GROUPS] = '{1.0021, 1.0022, 1.0022};
 
     function automatic real plusarg(input string name, input real value);
         real given;
