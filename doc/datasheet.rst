@@ -25,16 +25,17 @@ buffer per side into the ADC's sampling capacitor, so the output rate is
 onto the channel. A pair is held at VREF by its clear gate until it starts
 again.
 
-A sequencer in SystemVerilog makes the 33 switch phases from CLK. It presents
-the phases of the next window from the falling CLK edge, and a latch per
-phase in the driver block takes them inside the gap after the edge that opens
-the window. In a dump pulse after every rising CLK edge (0.57 ns at ff_cold,
-1.38 ns at ss_cold) the driver returns every group node to VREF, to within
-4% of its offset. As the dump gates open, each node steps by up to 31 mV,
-about 22 mV of it common to every node at ff_cold, and carries that charge
-into the next pair as about 1.5 mV of common mode (``signoff sim
-signoff/rhitap.toml array_gap --corner ss_cold`` and ``signoff sim
-benches/crossed.toml array_gap --corner ff_cold``, extracted array).
+A sequencer in SystemVerilog makes the 33 switch phases from CLK. Clocked on
+the falling edge, it presents the phases of each window from the middle of
+the window before, and one latch per phase in the driver block passes them
+inside the gap after the rising edge that opens the window. In a dump pulse
+after every rising CLK edge (0.57 ns at ff_cold, 1.38 ns at ss_cold) the
+driver returns every group node to VREF, to within 4% of its offset. As the
+dump gates open, each node steps by up to 31 mV, about 22 mV of it common to
+every node at ff_cold, and carries that charge into the next pair as about
+1.5 mV of common mode (``signoff sim signoff/rhitap.toml array_gap --corner
+ss_cold`` and ``signoff sim benches/crossed.toml array_gap --corner
+ff_cold``, extracted array).
 
 The block diagram is shown below.
 
@@ -547,10 +548,12 @@ next rise, 13.9 ns after the fall, so an ADC that converts for longer than
 5.4 Reset and test mode
 -----------------------
 
-RST_N is asserted asynchronously and released through two flops, and window 0
-reaches the switches at the fourth rising CLK edge after the release. TEST_EN
-and TEST_SEL pass through two synchronising flops and take effect at the first
-window 0 that follows them by two edges.
+RST_N is asserted asynchronously and released through two flops on the
+falling CLK edge. The sequencer presents window 0 from the third falling edge
+after the release, and the switches enter it at the next rising edge, three
+periods after a release on a rising edge. TEST_EN and TEST_SEL pass through
+two synchronising flops and take effect at the first window 0 that follows
+them by two falling edges.
 
 The first samples after a change are not valid. A pair is sampled about eight
 windows after it starts, no output marks window 0, and the read bus keeps
