@@ -37,11 +37,10 @@ rinn    inn_s   inn     1k
 
 * The default tolerance gives tap errors within 0.01% of a run at 1e-5.
 .option klu
-* Gear integration and a 1 TOhm shunt on every node, because on the extracted
-* array the trapezoidal rule stopped with a time step of 1e-21 s in the gap at
-* tt and in two mismatch samples. With 2 pF the shunt's time constant is
-* 2 s, so a held sample moves by about 1e-7 over its eight windows.
-.option method=gear
+* A 1 TOhm shunt on every node, because on the extracted array the
+* trapezoidal rule once stopped with a time step of 1e-21 s in the gap. With
+* 2 pF the shunt's time constant is 2 s, so a held sample moves by about 1e-7
+* over its eight windows.
 .option rshunt=1e12
 
 .control
