@@ -8,8 +8,8 @@ rhitap_sequencer as kit cells with the driver: phases, destinations and SAMPLE
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* The sequencer presents window 0 from the third clock edge after release,
-* and the switches enter it at the fourth. The first frame runs in normal
+* RST_N rises with a rising CLK edge, and window 0 reaches the switches three
+* windows later. The first frame runs in normal
 * mode. TEST_EN then rises, and TEST_SEL steps through 1, 2 and 3 every 1.06
 * windows, so that it changes in every window of the frame and at every point
 * of the window. TEST_EN falls again before the last frame.
@@ -17,14 +17,14 @@ rhitap_sequencer as kit cells with the driver: phases, destinations and SAMPLE
 .param tclk     = {1/fclk}
 .param tedge    = 100p
 .param tfirst   = 2n
-.param release  = {tfirst + 0.5*tclk}
+.param release  = {tfirst + tclk}
 .param frame0   = {tfirst + 3*tclk}
-.param window0  = {tfirst + 4*tclk}
+.param window0  = {release + 3*tclk}
 .param test_on  = {window0 + 8.4*tclk}
 .param steps    = {window0 + 9*tclk}
 .param step     = {1.06*tclk}
 .param test_off = {window0 + 60.2*tclk}
-.param tstop    = {window0 + 80*tclk}
+.param tstop    = {window0 + 76*tclk}
 .param v50      = {0.5*vdd}
 
 * ----------------------------------------------------------------------------
@@ -51,7 +51,7 @@ csel0   test_sel0 0      50f
 * ----------------------------------------------------------------------------
 * Sequencer as kit cells on its own supply, and the driver
 * ----------------------------------------------------------------------------
-xcells vlogic 0 clks rst_n test_en test_sel1 test_sel0
+xcells vlogic 0 clk rst_n test_en test_sel1 test_sel0
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5
 + s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
 + s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
@@ -61,7 +61,7 @@ xcells vlogic 0 clks rst_n test_en test_sel1 test_sel0
 + lr
 + rhitap_sequencer
 
-xdriver vdd 0 clk clks
+xdriver vdd 0 clk
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5
 + s2_0 s2_1 s2_2 s2_3 s2_4 s2_5
 + s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
@@ -112,7 +112,7 @@ cwire_cl3  cl3  0 10f
 cwire_cl4  cl4  0 10f
 cwire_cl5  cl5  0 10f
 cwire_lr   lr   0 10f
-cwire_clks clks 0 20f
+cwire_clk  clk  0 20f
 cstrobe    sample 0 25f
 
 * switch gates, two 2 um devices and 20 fF of route on each line
@@ -186,7 +186,7 @@ cgateb_cl5  enb_cl5  0 25f
 * ----------------------------------------------------------------------------
 * RTL reference through d_cosim
 * ----------------------------------------------------------------------------
-areference_in [clks rst_n test_en test_sel1 test_sel0]
+areference_in [clk rst_n test_en test_sel1 test_sel0]
 + [clk_d rst_n_d test_en_d test_sel1_d test_sel0_d] reference_in
 
 areference [clk_d rst_n_d test_en_d test_sel1_d test_sel0_d]
@@ -221,9 +221,9 @@ areference_out [s1_0_d s1_1_d s1_2_d s1_3_d s1_4_d s1_5_d
 * ----------------------------------------------------------------------------
 * Comparison with the RTL
 * ----------------------------------------------------------------------------
-* Outputs are compared from 3 ns after each clock edge to the next edge, after
-* both views have settled. Each differing output adds 1 V to v(mismatch).
-bsettled settled 0 v = 'time - tfirst - tclk*floor((time - tfirst)/tclk) > 3n'
+* Outputs are compared from 3 ns after each falling clock edge to the next
+* one, after both views have settled. Each differing output adds 1 V to v(mismatch).
+bsettled settled 0 v = 'time - tfirst - 0.5*tclk - tclk*floor((time - tfirst - 0.5*tclk)/tclk) > 3n'
 bmismatch mismatch 0 v = 'v(settled) * (
 +    abs((v(s1_0) > v50) - (v(ref_s1_0) > v50)) + abs((v(s1_1) > v50) - (v(ref_s1_1) > v50)) + abs((v(s1_2) > v50) - (v(ref_s1_2) > v50)) + abs((v(s1_3) > v50) - (v(ref_s1_3) > v50)) +
 +    abs((v(s1_4) > v50) - (v(ref_s1_4) > v50)) + abs((v(s1_5) > v50) - (v(ref_s1_5) > v50)) + abs((v(s2_0) > v50) - (v(ref_s2_0) > v50)) + abs((v(s2_1) > v50) - (v(ref_s2_1) > v50)) +
