@@ -495,7 +495,10 @@ outputs move. The rest of the window takes about 30.
 
 The whole alias run with that driver (``signoff sim signoff/rhitap.toml alias
 --corner tt --samples 0``) reads 47.479 dB, against 47.476 dB with the flop
-driver, and takes 1,465 CPU s (26 minutes of wall time).
+driver, and takes 1,465 CPU s (26 minutes of wall time). After the changes
+of notes 3.15 and 3.16 it reads 47.308 dB and takes 1,621 CPU s (29 minutes).
+The sequencer bench (``signoff sim signoff/rhitap.toml sequencer --corner
+tt``, 76 windows) meets both of its rows in 1,217 CPU s.
 
 3.15 Latch write from the kit-cell sequencer at ss_cold
 -------------------------------------------------------
