@@ -26,7 +26,7 @@ rhitap_sequencer as kit cells with the driver: phases, destinations and SAMPLE
 .param steps    = {window0 + 9*tclk}
 .param step     = {1.06*tclk}
 .param test_off = {window0 + 60.2*tclk}
-.param tstop    = {window0 + 80*tclk}
+.param tstop    = {window0 + 76*tclk}
 .param v50      = {0.5*vdd}
 
 * ----------------------------------------------------------------------------
@@ -114,6 +114,7 @@ cwire_cl3  cl3  0 10f
 cwire_cl4  cl4  0 10f
 cwire_cl5  cl5  0 10f
 cwire_lr   lr   0 10f
+cwire_clk  clk  0 20f
 cstrobe    sample 0 25f
 
 * switch gates, two 2 um devices and 20 fF of route on each line
