@@ -35,6 +35,7 @@ set wr_singlescale
 set wr_vecnames
 save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 tran 1n 4.66u
+rusage time
 wrdata runs.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 .endc
 .end

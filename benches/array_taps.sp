@@ -107,5 +107,6 @@ let cm4_mv = 1e3*((top4p + top4n)/2 - 0.9)
 let cm5_mv = 1e3*((top5p + top5n)/2 - 0.9)
 let g3_cm_mv = (abs(cm4_mv) + abs(cm5_mv) + abs(abs(cm4_mv) - abs(cm5_mv)))/2
 print cm4_mv cm5_mv g3_cm_mv
+rusage time
 .endc
 .end

@@ -253,6 +253,7 @@ let gain_lo     = mag(v(xloop_lo.out) / v(xloop_lo.bus))
 let buffer_gain = mag(v(xloop.out) / v(xloop.bus))
 let gain_hi     = mag(v(xloop_hi.out) / v(xloop_hi.bus))
 print gain_lo buffer_gain gain_hi
+rusage time
 .endc
 
 .end

@@ -158,6 +158,8 @@ cwire_clk  clk  0 20f
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
+* analysis time in the log, for the simulation budget
+.option acct
 .tran 0.5n {edge1 + 4*tclk}
 
 * ----------------------------------------------------------------------------

@@ -27,6 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 tran 1n 2.32u
+rusage time
 wrdata passband.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 .endc
 .end

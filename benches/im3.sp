@@ -32,6 +32,7 @@ set wr_singlescale
 set wr_vecnames
 save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 tran 1n 4.32u
+rusage time
 wrdata tones.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 .endc
 .end

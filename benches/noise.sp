@@ -143,5 +143,6 @@ echo "buffer_gain = $&gain"
 noise v(outp,outn) vbufin dec 20 1k 10g
 let total = onoise_total
 echo "buffer_noise_v = $&total"
+rusage time
 .endc
 .end

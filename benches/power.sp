@@ -23,6 +23,8 @@ rinn    inn_s   inn     1k
 .param frame_start = {window0 + 18*tclk}
 .param frame_stop  = {frame_start + 18*tclk}
 .option klu
+* analysis time in the log, for the simulation budget
+.option acct
 .tran 1n 1.2u
 .meas tran supply_mw    avg par('-1e3*v(vdd)*i(vdd)')      from={frame_start} to={frame_stop}
 .meas tran reference_mw avg par('-1e3*v(vref_s)*i(vref)')  from={frame_start} to={frame_stop}

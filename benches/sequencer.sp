@@ -264,6 +264,8 @@ bsamplefault samplefault 0 v = 'v(sampled) * abs((v(sample) < v50) - v(expect))'
 * Analysis
 * ----------------------------------------------------------------------------
 .option klu
+* analysis time in the log, for the simulation budget
+.option acct
 .tran 0.5n {tstop}
 .meas tran mismatch_vs         integ v(mismatch)     from={release} to={tstop}
 .meas tran phase_mismatch_ns   param='1e9*mismatch_vs'

@@ -50,6 +50,7 @@ set wr_singlescale
 set wr_vecnames
 save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 tran 1n 1.82u
+rusage time
 wrdata groups.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 .endc
 .end

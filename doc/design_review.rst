@@ -221,9 +221,100 @@ circuit. The findings below came from it. No requirement was eased.
      - 34 retiming flops, their clock and the read and clear gates toggled
        in each gap come to about 100 uW against 30 uW budgeted.
      - Degrades the power aim
-     - Budget of 100 uW for the driver. It takes 137.5 uW at tt, which is
-       still open (design notes, section 3.10).
-     - Row power.
+     - Budget of 100 uW for the driver. The flop driver took 137.5 uW at tt
+       (design notes, section 3.10), and the latch driver that replaced it
+       takes 82.2 to 86.5 uW (section 3.11).
+     - Rows power and driver_power.
+
+A third review read the plan after sign-off, with the figures of the signed
+off circuit and a profile of its simulation cost, and the plan was revised
+for that cost. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - The array_gap bench read every group node at a fixed instant, 0.47 ns
+       after the boundary, before its dump had ended, and listed a residue of
+       34.2% at ss_cold that the circuit does not have.
+     - A false pending row
+     - The bench drives the extracted array from the driver and reads each
+       node when its own dump pulse ends, and prints the turn-off step.
+     - The array_gap runs at ss_cold and ff_cold of section 2 (R1, with the
+       driver). The worst residue is 3.92%, and the row left the pending
+       list.
+   * - V2
+     - The buffer was shown only with the pair at 0.9 V. At 0.75 V and
+       ss_cold its output fell to 25 mV, 30 mV below the sink's saturation
+       edge, and the falling step took 53.2 ns.
+     - Output headroom unshown
+     - The follower is four fingers of 4 um instead of one of 4 um. The
+       bench runs the pair at 0.75, 0.9 and 1.05 V with a 132 mV step.
+     - Rows buffer_settling_low, _middle and _high (60 ns) and
+       buffer_sink_low, _middle and _high (above 0 mV) at every corner. The
+       datasheet's pin table gives the ADC-side level per corner.
+   * - V3
+     - The P group nodes extract 9.7 fF lighter than the N nodes, so each
+       connection turns about 0.45% of the common mode into a differential
+       step.
+     - Common mode into differential
+     - A channel order in which each N line has the neighbours of its P line,
+       with the next drawing of the array.
+     - Open, on signoff/pending under the project's targets
+       (pn_node_difference).
+   * - V4
+     - One CI run cost 736 CPU minutes of ngspice, 107 to 117 minutes of wall
+       time on 8 cores against a limit of 120.
+     - Every landing at risk
+     - A driver of phase latches with a self-timed gap, the taps bench at one
+       frame a group on the trapezoidal rule, and the two configurations run
+       side by side.
+     - The CPU table of the README, section 5, from the CI run.
+   * - V5
+     - In a fresh Python environment ``make test`` stopped on missing
+       packages, the tap procedure exited 1 for an error, and a failed flow
+       step left its netlist behind.
+     - The README's commands do not set up a machine
+     - A requirements file that ``make test``, ``make typical`` and ``make
+       plots`` install, ``.DELETE_ON_ERROR``, a tap script with exit codes 0,
+       1 and 2 that runs from any folder, and every tool listed.
+     - ``.ci/run`` runs ``make test`` in a fresh virtual environment with an
+       empty HOME. The tap script's exit codes have their own tests.
+   * - R16
+     - With latches open for the whole wide pulse, the dump phase turned its
+       gate on before the dump pulse, while the steer gate was still turning
+       off, at every exit to dump (51.9 dB against 53.0).
+     - Alias about 1 dB, invisible in test mode
+     - The latches open only while the dump pulse is high, and the wide pulse
+       turns every steer gate off at its start.
+     - Rows driver_bbm_start and driver_bbm_end at 0.1 ns or more at every
+       corner and at -20 and 85 C (driver bench).
+   * - R17
+     - Records of 36 and 12 samples leak the sum products into the IM3
+       estimates and make the alias fit sensitive to pair offsets.
+     - False IM3 failures
+     - The alias record keeps 24 samples a run and the IM3 record 48.
+     - The alias and IM3 benches as they stand.
+   * - R18
+     - Latches in place of flops alone leave one CI run near 550 CPU minutes.
+     - CI overrun
+     - The driver is designed for simulation cost as well as power and is
+       measured on the 0.8 us alias deck.
+     - The profile of the design notes, section 3.14, and the CPU table of
+       the README, section 5.
+   * - R19
+     - The gates that must move, the wide net, the latch clocks and the pulse
+       line come to about 100 uW, so a 60 uW driver can't be reached.
+     - Power aim
+     - The driver is budgeted at 100 uW.
+     - Row driver_power at tt (driver bench), 82.2 uW at -20 C and 86.5 uW
+       at 85 C.
 
 2 Recorded runs
 ===============
