@@ -668,6 +668,38 @@ sequencer 55, gain 25).
 With the model, logic and flow benches and the four faults added, one CI
 run took 117 minutes (``.ci/run`` on a clean clone, README, section 5).
 
+4.7 Taps bench at one frame a group
+-----------------------------------
+
+The taps bench read each group for two frames, twelve readings of which six
+were kept, and took 25% of a CI run. In test mode pair i of a frame takes
+its group's one window at 3i + g - 1 and is read eight windows later, so the
+six readings of a frame follow one another with no reading of another group
+between them, and the last two readings of the frame before belong to the
+previous group. One frame a group then gives six readings, from pairs 0 to
+5 in order. The input is reversed in the middle of the window between pairs
+2 and 3, where the group is dumped, and the next group starts at the
+polarity that the previous one ended with. The first reading of a group
+and the first after the reversal are dropped, and what the read bus keeps
+of the old setting (about 2.5% a reading) leaves about 0.06% of the step in
+the next reading. That remainder scales with the group's own reading and is
+the same for every group, and every group keeps the same four pairs, so it
+cancels in the ratios, as does the capacitor mismatch between pairs. The
+record is 1.82 us instead of 3.32 us. With the flop driver and Gear
+integration the bench read 0.024% and 0.051% at tt (``signoff sim
+signoff/rhitap.toml taps --corner tt --samples 0``).
+
+4.8 Taps bench on the trapezoidal rule
+--------------------------------------
+
+Gear integration costs 58% more than the trapezoidal rule on the whole
+circuit. With the latch driver the taps bench ran through on the
+trapezoidal rule with the 1 TOhm shunt at tt (0.009% and 0.092%) and in
+mismatch samples 1 and 2 (``signoff sim signoff/rhitap.toml taps --corner tt
+--samples 2``), where Gear alone had stopped with the flop driver, so the
+bench now leaves out Gear. Samples 3 to 10 and the other corners were first
+run on it in the CI run of the README, section 5.
+
 5 Array layout
 ==============
 
