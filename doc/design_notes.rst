@@ -700,6 +700,23 @@ mismatch samples 1 and 2 (``signoff sim signoff/rhitap.toml taps --corner tt
 bench now leaves out Gear. Samples 3 to 10 and the other corners were first
 run on it in the CI run of the README, section 5.
 
+4.9 Truncation tolerance and device bypass
+------------------------------------------
+
+With the latch driver the alias deck cut to 0.8 us at tt gave the same 5,387
+accepted points with ``.option trtol=14`` as with the default, because the
+decks set ``xtrtol``, which takes its place when XSPICE devices are present.
+With ``xtrtol=14`` it took 4,366 points and 25% less CPU. The whole alias
+run at tt then read 47.302 dB in 1,274 CPU s, against 47.308 dB in 1,542
+CPU s at ``xtrtol=7`` (``signoff sim signoff/rhitap.toml alias --corner tt
+--samples 0`` on each deck, run side by side), so the alias deck sets 14.
+``.option bypass=1`` with ``xtrtol=14`` cut a further 17% and moved the
+figures too far: alias 46.904 dB, IM3 -55.56 against -54.97 dBc, gain 0.05
+dB lower, and the test-mode taps 0.204% and 0.568% against 0.009% and
+0.092% at tt. Bypass is not used. ``.option itl4=40`` left the points as
+they were. The IM3, gain and taps decks keep ``xtrtol=7``, because no run
+compared them at 14.
+
 5 Array layout
 ==============
 
