@@ -717,6 +717,47 @@ dB lower, and the test-mode taps 0.204% and 0.568% against 0.009% and
 they were. The IM3, gain and taps decks keep ``xtrtol=7``, because no run
 compared them at 14.
 
+4.10 Tap 3 error at the slow and fast corners
+---------------------------------------------
+
+In the CI run of the README, section 1, tap 3 read 0.175% at ss_cold and
+0.111% at ff_hot, against 0.046% or less at every corner in the run before
+it. The bench at one frame a group with the flop driver, the narrower
+follower and Gear integration (``signoff sim signoff/rhitap.toml taps
+--corner ss_cold,ff_hot --samples 0`` on the tree before the driver was
+replaced) read 0.080% and 0.111%. At ff_hot the whole move therefore comes
+from the record. Its positive readings come from pairs 1 and 2 and its
+negative ones from pairs 4 and 5, so an offset that differs between pairs
+no longer cancels in the reversal, as it partly did when each polarity
+spanned pairs 2 to 5. At ss_cold the latch driver, the wider follower and
+the trapezoidal rule together add a further 0.095%. No run separated them.
+The mismatch rows moved the other way (0.340% and 0.297% worst, against
+0.574% and 0.505%), because every group now keeps the same four pairs.
+
+4.11 CI time with the latch driver
+----------------------------------
+
+One CI run on a clean clone with the latch driver took 498 ngspice CPU
+minutes and 80 minutes of wall time on 8 cores (README, section 5), against
+about 736 CPU minutes and 117 minutes before. The driver cut the 0.8 us
+alias deck from 403 to 258 CPU s (section 3.14), the taps bench went from
+about 14 to 5 CPU minutes a run (sections 4.7 and 4.8), and the alias deck
+took 17% less at ``xtrtol=14`` (section 4.9). The aim of 200 CPU minutes,
+and the 368 that halve the earlier run, are missed. The alias and IM3
+benches take 294 of the 498 minutes. A window of the alias deck still takes
+about 191 accepted points, about 115 of them in the 3 ns after the rising
+CLK edge, where the gap's events (WIDE rising, the steer gates turning off
+through a NOR and an inverter, DUMP and its two latch-clock stages, the
+dump gates through a NAND and an inverter, the latches, DUMP falling, WIDE
+falling and the gates turning on) each take their own points, and about 46
+after the falling edge, where CLK, its two inverters, FIRED and the
+sequencer's outputs move. The next steps are, in order of the time they
+save: the gap's events gathered into fewer instants (EN and ENB of each
+gate driven from one stage, the latch clocks and the dump gates from DUMP
+itself), ``xtrtol=14`` in the IM3, gain and taps decks once a run at tt
+compares each with the default, and an extraction with the wiring lumped
+per net, which carried about 15% of the cost with the flop driver.
+
 5 Array layout
 ==============
 

@@ -118,8 +118,9 @@ or run that covers it here.
        runs.
      - Row model_alias and the goal model_agreement_db. The model bench
        (``signoff sim signoff/rhitap.toml model --corner tt``, extracted
-       array) read 48.34 dB against 47.48 dB on the transistors, 0.86 dB
-       apart; the node dilution is the main loss (design notes, section 6.7).
+       array) reads 49.07 dB against 47.30 dB on the transistors with the
+       latch driver, 1.76 dB apart; the node dilution is the main loss
+       (design notes, section 6.7).
 
 The follower shifts the level by one VGS, so the ADC sees a common mode near
 0.5 V. This is not a fault. Row output_cm is taken on the capacitor pair at
@@ -405,14 +406,20 @@ R11. ``signoff sim signoff/rhitap.toml model --corner tt`` simulates the bias,
 the extracted array, the driver and the buffers under the normal schedule,
 fits each group's transconductance, node capacitance, output conductance,
 carry and switch gain, and runs the real-number model under Verilator. It
-reads 48.34 dB against the 47.48 dB of the transistors (function_tt), so the
-goal model_agreement_db is 0.86 dB against 3. With the node capacitances set
-to 0 the model reads 53.41 dB, which is the loss the finding foresaw.
+read 48.34 dB against the 47.48 dB of the transistors (function_tt) with the
+flop driver, so the goal model_agreement_db was 0.86 dB against 3. With the
+node capacitances set to 0 the model read 53.41 dB, which is the loss the
+finding foresaw. With the latch driver, in the CI run of the README,
+section 1, it reads 49.07 dB against 47.30 dB, 1.76 dB apart.
 
 S1. ``signoff sim signoff/rhitap.toml flow`` routes the sequencer through the
 stock OpenROAD flow on sky130hd at the slow and fast Liberty corners with a
-5% derate. Its SDC holds every phase to the window in which the driver's
-flops take it (CLK+0.28 to CLK+0.87 ns over both corners, each end widened
-by 0.1 ns), with the sequencer's own clock taken as up to 0.92 ns late for
-setup and as early as CLK for hold. It reads 0 routing and antenna
-violations, 21.50 ns of setup slack (slow) and 0.148 ns of hold slack (fast).
+5% derate. The sequencer is clocked on the falling CLK edge, and its SDC
+holds every phase to the window in which the driver's latches are open
+(DUMP rising to DUMP falling after the rising edge, 0.38 to 2.21 ns after
+CLK over ss_cold and ff_hot in the driver bench, widened by 0.1 ns before
+and 0.3 ns after). In the CI run of the README, section 1, it read 0 routing
+and antenna violations, 9.05 ns of setup slack (slow) and 0.181 ns of hold
+slack (fast). That hold slack is set by the reset synchroniser's own
+flop-to-flop path. An OpenSTA report of the routed netlist gives the phase
+outputs alone 11.9 ns of hold slack at the fast corner.

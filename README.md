@@ -28,7 +28,7 @@ response, is [doc/datasheet.rst](doc/datasheet.rst).
 
 The table below is signoff's spec/table.md from `signoff run
 signoff/rhitap.toml` in one run of `.ci/run` on a clean clone of commit
-673d88a, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+b157237, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The Where
 column gives the corner of the worst figure. The gain and driver rows run at
 -20 C and 85 C at each corner, and the mismatch rows at tt with fixed seeds.
@@ -47,46 +47,54 @@ any block of a run is a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical, 0.5 MHz over its 11.5 MHz alias | at least 40 | 47.476 | dB | tt | 47.476 | 47.476 | met on the schematic |
-| Output at 0.5 MHz from 11.5 MHz, below that from 0.5 MHz, untrimmed | at least 40 | 46.773 | dB | ff_hot | 46.773 | 47.476 | met on the schematic |
-| Alias rejection under mismatch at typical (stretch) | at least 46 | 47.151 | dB | tt sample 2 | 47.151 | 47.957 | met on the schematic (stretch) |
-| Tap ratio 2 against ideal, test mode, untrimmed | at most 1 | 0.088087 | % | ss_cold | 0.00094552 | 0.088087 | met on the schematic |
-| Tap ratio 3 against ideal, test mode, untrimmed | at most 1 | 0.046282 | % | ff_hot | 0.0036859 | 0.046282 | met on the schematic |
-| Tap ratio 2 against ideal, mismatch run | at most 1 | 0.57395 | % | tt sample 1 | 0.038848 | 0.57395 | met on the schematic |
-| Tap ratio 3 against ideal, mismatch run | at most 1 | 0.50488 | % | tt sample 7 | 0.0158 | 0.50488 | met on the schematic |
-| IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -53.584 | dBc | ff_hot | -60.152 | -53.584 | met on the schematic |
-| Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 9.5395 | dB | ss_cold temp=85 | 9.5395 | 14.431 | met on the schematic |
-| Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.85272 | V | ff_hot | 0.85272 | 0.93528 | met on the schematic |
-| Buffer settling to 0.5% into 1 pF | at most 60 | 39.162 | ns | ss_cold | 28.188 | 39.162 | met on the schematic |
-| Phase margin of the buffer loop | at least 45 | 68.884 | deg | tt | 68.884 | 71.523 | met on the schematic |
-| Total power, sequencer included | at most 0.6 | 0.47071 | mW | tt | 0.47071 | 0.47071 | met on the schematic |
-| Input-referred noise at 0.5 MHz, .noise estimate (stretch) | at most 50 | 56.121 | nV/rtHz | ff_hot | 54.133 | 56.121 | missed on the schematic (stretch) |
-| Model alias rejection from block runs at typical | at least 40 | 48.338 | dB | tt | 48.338 | 48.338 | met on the schematic |
+| Whole circuit at typical, 0.5 MHz over its 11.5 MHz alias | at least 40 | 47.302 | dB | tt | 47.302 | 47.302 | met on the schematic |
+| Output at 0.5 MHz from 11.5 MHz, below that from 0.5 MHz, untrimmed | at least 40 | 46.641 | dB | ff_hot | 46.641 | 47.302 | met on the schematic |
+| Alias rejection under mismatch at typical (stretch) | at least 46 | 47.077 | dB | tt sample 2 | 47.077 | 48.08 | met on the schematic (stretch) |
+| Tap ratio 2 against ideal, test mode, untrimmed | at most 1 | 0.085069 | % | ss_cold | 0.0094333 | 0.085069 | met on the schematic |
+| Tap ratio 3 against ideal, test mode, untrimmed | at most 1 | 0.1753 | % | ss_cold | 0.091556 | 0.1753 | met on the schematic |
+| Tap ratio 2 against ideal, mismatch run | at most 1 | 0.33982 | % | tt sample 5 | 0.013265 | 0.33982 | met on the schematic |
+| Tap ratio 3 against ideal, mismatch run | at most 1 | 0.29705 | % | tt sample 4 | 0.026709 | 0.29705 | met on the schematic |
+| IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -53.773 | dBc | ff_hot | -60.046 | -53.773 | met on the schematic |
+| Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 9.3988 | dB | ss_cold temp=85 | 9.3988 | 14.428 | met on the schematic |
+| Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.93839 | V | ss_cold | 0.86889 | 0.93839 | met on the schematic |
+| Buffer settling to 0.5% into 1 pF | at most 60 | 44.297 | ns | ss_cold | 34.37 | 44.297 | met on the schematic |
+| Phase margin of the buffer loop | at least 45 | 61.135 | deg | tt | 61.135 | 63.459 | met on the schematic |
+| Total power, sequencer included | at most 0.6 | 0.40973 | mW | tt | 0.40973 | 0.40973 | met on the schematic |
+| Input-referred noise at 0.5 MHz, .noise estimate (stretch) | at most 50 | 54.181 | nV/rtHz | ff_hot | 52.1 | 54.181 | missed on the schematic (stretch) |
+| Model alias rejection from block runs at typical | at least 40 | 49.065 | dB | tt | 49.065 | 49.065 | met on the schematic |
 | Self-checking sequencer bench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations of the sequencer layout | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 21.5 | ns | tt | 21.5 | 21.5 | met |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1477 | ns | tt | 0.1477 | 0.1477 | met |
-| Dump gates closed in each gap | at least 0.5, at most 1.5 | 0.53026 | ns | ff_hot temp=-20 | 0.53026 | 1.1461 | met on the schematic |
-| Gap start to the first retimed phase that moves | at least 0 | 0.10113 | ns | ff_hot temp=85 | 0.10113 | 0.29678 | met on the schematic |
-| Last retimed phase settled to the end of the gap | at least 0 | 0.22594 | ns | ff_hot temp=-20 | 0.22594 | 0.59514 | met on the schematic |
-| Steer gates open before the dump gates close | at least 0 | 0.12819 | ns | ff_hot temp=-20 | 0.12819 | 0.31988 | met on the schematic |
-| Dump gates open before the steer gates close | at least 0 | 0.15069 | ns | ff_hot temp=-20 | 0.15069 | 0.25845 | met on the schematic |
-| Read gate open before the next read gate closes | at least 0 | 0.9868 | ns | ff_hot temp=-20 | 0.9868 | 2.0599 | met on the schematic |
-| Read gate open before the clear gate closes | at least 0 | 0.9868 | ns | ff_hot temp=-20 | 0.9868 | 2.0599 | met on the schematic |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 9.0533 | ns | tt | 9.0533 | 9.0533 | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1806 | ns | tt | 0.1806 | 0.1806 | met |
+| Dump gates closed in each gap | at least 0.5, at most 1.5 | 0.55055 | ns | ff_hot temp=-20 | 0.55055 | 1.4444 | met on the schematic |
+| Gap start to the first latched phase that moves | at least 0 | 0.15419 | ns | ff_hot temp=85 | 0.15419 | 0.33858 | met on the schematic |
+| Last latched phase settled to the end of the gap | at least 0 | 0.13421 | ns | ff_hot temp=-20 | 0.13421 | 0.74944 | met on the schematic |
+| Steer gates open before the dump gates close | at least 0.1 | 0.29735 | ns | ff_hot temp=-20 | 0.29735 | 0.60188 | met on the schematic |
+| Dump gates open before the steer gates close | at least 0.1 | 0.17212 | ns | ff_hot temp=-20 | 0.17212 | 0.35915 | met on the schematic |
+| Read gate open before the next read gate closes | at least 0 | 0.436 | ns | ff_hot temp=-20 | 0.436 | 1.1592 | met on the schematic |
+| Read gate open before the clear gate closes | at least 0 | 0.436 | ns | ff_hot temp=-20 | 0.436 | 1.1592 | met on the schematic |
+| Held read, clear and dump gate lines leaving their rail by 10% of VDD | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
+| Driver, latches and switch gates over three windows | at most 100 | 86.463 | uW | tt temp=85 | 82.163 | 86.463 | met on the schematic |
+| Buffer settling to 0.5% with the pair at 0.75 V | at most 60 | 44.297 | ns | ss_cold | 34.37 | 44.297 | met on the schematic |
+| Buffer settling to 0.5% with the pair at 0.9 V | at most 60 | 41.142 | ns | ss_cold | 33.108 | 41.142 | met on the schematic |
+| Buffer settling to 0.5% with the pair at 1.05 V | at most 60 | 40.375 | ns | ss_cold | 32.27 | 40.375 | met on the schematic |
+| Output sink VDS over VDSAT at the lowest output, pair at 0.75 V | at least 0 | 24.294 | mV | ss_cold | 24.294 | 133.36 | met on the schematic |
+| Output sink VDS over VDSAT at the lowest output, pair at 0.9 V | at least 0 | 170.48 | mV | ss_cold | 170.48 | 279.56 | met on the schematic |
+| Output sink VDS over VDSAT at the lowest output, pair at 1.05 V | at least 0 | 317.05 | mV | ss_cold | 317.05 | 425.95 | met on the schematic |
 | One destination per group in every window | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | SAMPLE falls once every three windows | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Least conversion gain at 0.5 MHz over the temperature range | at least 9 | 9.5395 | dB | ss_cold temp=85 | 9.5395 | 14.431 | met on the schematic |
-| Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.431 | dB | ff_hot temp=-20 | 9.5395 | 14.431 | met on the schematic |
-| Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 12.009 | dB | tt | 12.009 | 12.009 | met on the schematic |
+| Least conversion gain at 0.5 MHz over the temperature range | at least 9 | 9.3988 | dB | ss_cold temp=85 | 9.3988 | 14.428 | met on the schematic |
+| Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.428 | dB | ff_hot temp=-20 | 9.3988 | 14.428 | met on the schematic |
+| Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 11.971 | dB | tt | 11.971 | 11.971 | met on the schematic |
 
 That run of `signoff run signoff/rhitap.toml` ended SIGNOFF PASS. The goals
-read model_agreement_db 0.86 dB, gain_rise_db 2.42 dB and gain_fall_db
-2.47 dB against 3 dB each. Each of the four planted faults failed its row:
-the buffer's shunt device (stability 20.2 deg at ss_cold, settling 68.1 ns
+read model_agreement_db 1.76 dB, gain_rise_db 2.46 dB and gain_fall_db
+2.57 dB against 3 dB each. Each of the four planted faults failed its row:
+the buffer's shunt device (stability 17.2 deg at ss_cold, settling 73.1 ns
 at ff_hot), a test select decoded from the wrong bit in the sequencer (746
 failures of the logic bench) and one G3 cell drawn on the G2 lines (model
-alias rejection 21.7 dB). The noise figure, an estimate from .noise because
+alias rejection 21.6 dB). The noise figure, an estimate from .noise because
 ngspice has no periodic noise analysis, misses its stretch figure of 50
 nV/rtHz and is on signoff/pending.
 
@@ -173,27 +181,38 @@ The repository is laid out as below.
 
 ## 5 Simulation time
 
-The run of `.ci/run` above took 117 minutes of wall time on 8 cores with the
-array extracted, alone on the machine, against the 30 minutes aimed at. The
-cause is in the design notes, section 4.6. The wall minutes of the runs in
-that CI run are listed below, with at most eight single-thread ngspice runs
-on the 8 cores at a time.
+The run of `.ci/run` above took 80 minutes of wall time on 8 cores, alone on
+the machine, with both configurations run side by side. Its ngspice runs
+took 498 CPU minutes, against about 736 in the run before the driver of phase
+latches. Both miss the aim of 200 CPU minutes and 30 minutes on 8 cores,
+and the 368 CPU minutes and 60 minutes that halving the earlier run calls
+for, so the figure is on signoff/pending (ci_cpu_minutes). The table below
+gives each bench's runs in that CI run. CPU minutes are the analysis time
+that ngspice prints in each run's log, except for the model bench, whose
+block runs print none and are given as their wall time, each on its own
+core. Runs of a planted fault are counted with their bench.
 
-| Bench | Wall minutes |
-|---|---|
-| alias | 33.9 at tt, 31.9 to 37.2 over the corners and mismatch samples |
-| im3 | 28.7 at tt, up to 31.6 at ss_cold |
-| sequencer | 23.0 at tt |
-| taps | 13.6 at tt, 13.4 to 14.6 over the corners and samples |
-| power | 9.8 at tt |
-| gain | 6.4 at tt and 27 C, up to 8.7 at ff_hot and -20 C |
-| model | 7 at tt, two block runs side by side |
-| driver | 4.9 at tt and -20 C |
-| flow | under 3, on two threads |
-| buffer, noise, logic | under 0.5 |
+| Bench | Configuration | Runs | CPU minutes a run | CPU minutes in all |
+|---|---|---|---|---|
+| alias | rhitap | 9 | 22.0 to 25.3 | 218.1 |
+| im3 | rhitap | 3 | 24.2 to 26.8 | 76.1 |
+| taps | rhitap | 13 | 4.8 to 5.2 | 65.0 |
+| gain | rhitap | 7 | 6.1 to 7.5 | 47.8 |
+| array_taps | array | 3 | 9.5 to 9.8 | 28.9 |
+| model, with its fault | rhitap | 4 | 4.6 to 5.6 | 20.5 |
+| sequencer | rhitap | 1 | 18.7 | 18.7 |
+| power | rhitap | 1 | 9.5 | 9.5 |
+| buffer, with its two faults | rhitap | 9 | 0.7 to 0.8 | 6.6 |
+| driver | rhitap | 6 | 0.9 to 1.1 | 6.1 |
+| noise | rhitap | 3 | 0.1 | 0.3 |
+| total | | 59 | | 497.6 |
 
-The build in `make test` runs the OpenROAD flow once more for the power
-bench's routed netlist, which takes under 3 minutes. Each bench's time-out in
-signoff/rhitap.toml is at least twice its longest wall time in that run
-(alias and IM3 75 minutes, sequencer 55, taps 45, power 30, gain 25, model
-20, flow 15).
+The alias and IM3 benches take 59% of the total. Their records can't be
+shortened (Rhitap architecture, section 4), and each run still takes about
+190 accepted time points a window, against about 73 with ideal gate edges
+(design notes, sections 3.14 and 4.9). The logic and flow benches run no
+ngspice, and the build in `make test` runs the OpenROAD flow once more for
+the power bench's routed netlist, in under 3 minutes. Each bench's time-out
+in signoff/rhitap.toml and signoff/array.toml is at least twice its longest
+wall time in that run (alias and IM3 75 minutes, sequencer 55, taps 45,
+model 40, power and gain 30, array_taps 20).
