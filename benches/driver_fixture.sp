@@ -308,9 +308,11 @@ cwire_clk  clk  0 20f
 .meas tran held_excursion_mv param='1e3*max(max(max(vdd - r4_en_min1, r4_enb_max1), max(vdd - cl1_en_min1, cl1_enb_max1)),
 +                                           max(max(vdd - d3_en_min1, d3_enb_max1), max(vdd - cl1_en_min2, cl1_enb_max2)))'
 
-* Latches open and close with DUMP, in ns after the rising CLK edge
-.meas tran latch_open_ns   param='1e9*max(dump_on1 - clk1, dump_on2 - clk2)'
-.meas tran latch_close_ns  param='1e9*min(dump_off1 - clk1, dump_off2 - clk2)'
+* Latches open and close with DUMP, in ns after the rising CLK edge. The
+* window the sequencer must hold to runs from the earlier opening of the two
+* edges to the later closing.
+.meas tran latch_open_ns   param='1e9*min(dump_on1 - clk1, dump_on2 - clk2)'
+.meas tran latch_close_ns  param='1e9*max(dump_off1 - clk1, dump_off2 - clk2)'
 .meas tran clk_to_wide_ns  param='1e9*(wide_on1 - clk1)'
 .meas tran clk_to_phase_ns param='1e9*(min(min(leave1_a, leave1_b), min(leave1_c, leave1_d)) - clk1)'
 

@@ -435,19 +435,19 @@ the largest departure from its rail.
      - 47
      - 48
    * - latch_open_ns
-     - 0.505
-     - 0.528
-     - 0.738
-     - 0.737
+     - 0.503
+     - 0.526
+     - 0.733
+     - 0.734
      - 0.383
-     - 0.410
+     - 0.406
    * - latch_close_ns
-     - 1.373
-     - 1.465
-     - 2.213
-     - 2.190
+     - 1.376
+     - 1.467
+     - 2.219
+     - 2.193
      - 0.968
-     - 1.087
+     - 1.090
    * - clk_to_sample_ns
      - 0.328
      - 0.334
@@ -568,6 +568,20 @@ sequencer. This is open.
 The driver bench caps the step at 0.5 ns instead of 20 ps. At tt and -20 C
 every timing figure moves by 2 ps or less and driver_uw by 0.5 uW, and the
 run takes 71 CPU s instead of 309 CPU s.
+
+3.19 Latch window taken from the wrong edges
+--------------------------------------------
+
+The driver bench gave latch_open_ns as the later opening of its two rising
+edges and latch_close_ns as the earlier closing, which is the narrowest
+window, while the SDC needs the widest, from the earlier opening to the
+later closing. The bench now takes the earlier opening and the later
+closing. At ss_cold and -20 C it reads 0.733 and 2.219 ns against 0.738 and
+2.213 ns, and at ff_hot and 85 C 0.406 and 1.090 ns against 0.410 and 1.087
+ns (``signoff sim signoff/rhitap.toml driver --corner tt``, ``--corner
+ss_cold`` and ``--corner ff_hot``, each at -20 and 85 C). The table of
+section 3.11 and the SDC take the new figures. Every move is a few
+picoseconds, inside the 0.1 and 0.3 ns by which the SDC widens the window.
 
 4 Benches
 =========

@@ -38,8 +38,8 @@ set_load 0.01 $phases
 # closing is widened by 0.3 ns and the opening by 0.1 ns.
 #                          ss_cold        ff_hot
 #                          -20 C  85 C    -20 C  85 C
-set latch_open  [expr {min(0.738, 0.737,  0.383, 0.410) - 0.1}]
-set latch_close [expr {max(2.213, 2.190,  0.968, 1.087) + 0.3}]
+set latch_open  [expr {min(0.733, 0.734,  0.383, 0.406) - 0.1}]
+set latch_close [expr {max(2.219, 2.193,  0.968, 1.090) + 0.3}]
 
 set_output_delay -clock CLK -max [expr {-$latch_open}]  $phases
 set_output_delay -clock CLK -min [expr {-$latch_close}] $phases
