@@ -40,13 +40,15 @@ signoff: all
 # ----------------------------------------------------------------------------
 # Tolerance study of the alias and taps benches at tt (about 35 minutes)
 # ----------------------------------------------------------------------------
-# Copies of the two decks at reltol 1e-3, 1e-4 and 1e-5 under build/convergence.
+# Copies of the two decks at reltol 1e-3, 1e-4 and 1e-5, with the default
+# chgtol, under build/convergence.
 convergence: all
 	rm -rf build/convergence && mkdir -p build/convergence
 	for bench in alias taps; do for exponent in 3 4 5; do \
 	    sed -e 's#^\.include fixture\.sp#.include ../../benches/fixture.sp#' \
 	        -e 's#^\.include \.\./rtl/#.include ../../rtl/#' \
-	        -e '/^\.option reltol/d' -e "s#^\.option klu#.option klu reltol=1e-$$exponent#" \
+	        -e '/^\.option reltol/d' -e '/^\.option chgtol/d' \
+	        -e "s#^\.option klu#.option klu reltol=1e-$$exponent#" \
 	        benches/$$bench.sp > build/convergence/$${bench}_$$exponent.sp; \
 	done; done
 	$(SIGNOFF) sim benches/convergence.toml alias_3 alias_4 alias_5 taps_3 taps_4 taps_5 --corner tt

@@ -24,8 +24,11 @@ rinp    inp_s   inp     1k
 rinn    inn_s   inn     1k
 
 * The alias output is about 0.25 mV on 0.9 V nodes. The default tolerance
-* reads 1.4 dB low at tt, and 1e-4 agrees with 1e-5 within 0.02 dB.
+* reads 1.4 dB low at tt, and 1e-4 agrees with 1e-5 within 0.02 dB. chgtol
+* brings the charge floor of the truncation error back to where the default
+* reltol puts it, which took 40% off the run at tt for 0.02 dB.
 .option reltol=1e-4
+.option chgtol=1e-13
 .option klu
 
 .control
@@ -35,7 +38,9 @@ set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
-tran 1n 4.66u
+* A 2.5 ns step cap, which the gap's edges undercut, and not the print
+* step of 1 ns
+tran 2.5n 4.66u
 rusage time
 wrdata runs.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 .endc

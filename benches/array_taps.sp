@@ -65,7 +65,10 @@ vinn    inn_s   0       pwl(0 {0.9 - level/2} {t0 + 2.5*tw - 0.5n} {0.9 - level/
 .control
 set num_threads=1
 save v(xarray.cap0p) v(xarray.cap0n) v(xarray.cap1p) v(xarray.cap1n) v(xarray.cap2p) v(xarray.cap2n) v(xarray.cap3p) v(xarray.cap3n) v(xarray.cap4p) v(xarray.cap4n) v(xarray.cap5p) v(xarray.cap5n)
-tran 20p 365n 25n
+* A 0.1 ns step cap instead of 20 ps moved tap 3 by 0.0002% at tt and cut
+* the run from 486 to 109 CPU s. The 60 ps phase edges still set the step
+* where it matters.
+tran 0.1n 365n 25n
 
 meas tran top0p find v(xarray.cap0p) at=364n
 meas tran top0n find v(xarray.cap0n) at=364n

@@ -21,12 +21,13 @@ rinn    inn_s   inn     1k
 .option klu
 
 .control
-* XSPICE devices cut trtol to 1 unless told, so the analog default of 7 is set.
-set xtrtol=7
+* XSPICE devices cut trtol to 1 unless told. 14 with the 2.5 ns step cap
+* below moved the gain by 0.007 dB at tt and took 28% of the time points off.
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
-tran 1n 2.32u
+tran 2.5n 2.32u
 rusage time
 wrdata passband.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 .endc

@@ -21,17 +21,20 @@ rinp    inp_s   inp     1k
 rinn    inn_s   inn     1k
 
 * The third-order products sit near -70 dBc, about 30 uV, so the tolerance
-* is tightened as in the alias bench.
+* is tightened as in the alias bench. chgtol brings the charge floor of the
+* truncation error back to where the default reltol puts it.
 .option reltol=1e-4
+.option chgtol=1e-13
 .option klu
 
 .control
-* XSPICE devices cut trtol to 1 unless told, so the analog default of 7 is set.
-set xtrtol=7
+* XSPICE devices cut trtol to 1 unless told. With 14, chgtol and the 2.5 ns
+* step cap below the figure moved by 0.10 dB at tt on 59% fewer time points.
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
-tran 1n 4.32u
+tran 2.5n 4.32u
 rusage time
 wrdata tones.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
 .endc
