@@ -772,6 +772,75 @@ itself), ``xtrtol=14`` in the IM3, gain and taps decks once a run at tt
 compares each with the default, and an extraction with the wiring lumped
 per net, which carried about 15% of the cost with the flop driver.
 
+4.12 Charge tolerance, truncation tolerance and step caps
+---------------------------------------------------------
+
+At reltol 1e-4 ngspice also tightens the charge floor of its truncation
+error tenfold on every small node, because that floor is reltol times the
+larger of the node's charge and chgtol. ``.option chgtol=1e-13`` puts it
+back where the default reltol leaves it. The decks also capped the internal
+step at the 1 ns print step, which sets most of the points between the gap
+and the falling edge. Each change was run at tt against the deck as it
+stood, side by side on one machine, with ``signoff sim`` of a copy of the
+deck (``--corner tt --samples 0``, gain at 27 C). CPU seconds are only
+compared within a pair, because the load of the machine moved the same gain
+run from 495 to 344 CPU s, so the accepted time points are given too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and change
+     - Figure before
+     - Figure after
+     - Time points before
+     - Time points after
+   * - alias, chgtol 1e-13 and a 2.5 ns cap
+     - 47.302 dB (CI run)
+     - 47.306 dB
+     - 14,916 (chgtol alone)
+     - 13,172
+   * - IM3, chgtol 1e-13, xtrtol 14 and a 2.5 ns cap
+     - -54.971 dBc
+     - -55.075 dBc
+     - 29,663
+     - 12,103
+   * - gain, xtrtol 14 and a 2.5 ns cap
+     - 11.971 dB
+     - 11.964 dB
+     - 7,702
+     - 5,528
+   * - taps, xtrtol 14
+     - 0.009% and 0.092%
+     - 0.257% and 0.098%
+     - 5,826
+     - 5,016
+   * - taps, a 2.5 ns cap
+     - 0.009% and 0.092%
+     - 0.003% and 0.113%
+     - 5,826
+     - 5,015
+   * - array taps, a 0.1 ns cap in place of 20 ps
+     - 0.036% and 0.002%
+     - 0.036% and 0.002%
+     - 17,203
+     - 3,693
+   * - model block runs, chgtol 1e-13 and a 2.5 ns cap
+     - 49.065 dB (CI run)
+     - 49.105 dB
+     - not counted
+     - 3,211 and 3,220
+
+The alias deck at chgtol 1e-13 alone read 47.324 dB in 596 CPU s, and with
+the cap 47.306 dB in 573 CPU s. The alias, IM3, gain and model decks and
+the array taps deck take the changes. The taps deck keeps xtrtol 7 and the
+1 ns cap, because xtrtol 14 moved tap 2 by 0.25% and the cap moved tap 3 by
+0.021%, more than the 0.006% that separates reltol 1e-3 from 1e-5 (section
+4.2), and because the trapezoidal rule has stopped on this bench before
+(section 4.5). chgtol is not set there, because at the default reltol it
+loosens the floor instead (tap 2 moved to 0.264% at chgtol 1e-13, Kit and
+tool notes, ngspice). The other corners and the mismatch samples were first run with
+these settings in the CI run of the README, section 5.
+
 5 Array layout
 ==============
 

@@ -274,8 +274,9 @@ for that cost. Its findings are below.
        time on 8 cores against a limit of 120.
      - Every landing at risk
      - A driver of phase latches with a self-timed gap, the taps bench at one
-       frame a group on the trapezoidal rule, and the two configurations run
-       side by side.
+       frame a group on the trapezoidal rule, the two configurations run
+       side by side, and chgtol, xtrtol and step caps set per deck (design
+       notes, section 4.12).
      - The CPU table of the README, section 5, from the CI run.
    * - V5
      - In a fresh Python environment ``make test`` stopped on missing
