@@ -27,7 +27,6 @@ rhitap_sequencer as kit cells with the driver: phases, destinations and SAMPLE
 .param step     = {1.06*tclk}
 .param test_off = {window0 + 60.2*tclk}
 .param tstop    = {window0 + 76*tclk}
-.param v50      = {0.5*vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -221,60 +220,83 @@ areference_out [s1_0_d s1_1_d s1_2_d s1_3_d s1_4_d s1_5_d
 .model reference_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 
 * ----------------------------------------------------------------------------
-* Comparison with the RTL
+* Checks
 * ----------------------------------------------------------------------------
-* Outputs are compared from 3 ns after each falling clock edge to the next
-* one, after both views have settled. Each differing output adds 1 V to v(mismatch).
-bsettled settled 0 v = 'time - tfall - tclk*floor((time - tfall)/tclk) > 3n'
-bmismatch mismatch 0 v = 'v(settled) * (
-+    abs((v(s1_0) > v50) - (v(ref_s1_0) > v50)) + abs((v(s1_1) > v50) - (v(ref_s1_1) > v50)) + abs((v(s1_2) > v50) - (v(ref_s1_2) > v50)) + abs((v(s1_3) > v50) - (v(ref_s1_3) > v50)) +
-+    abs((v(s1_4) > v50) - (v(ref_s1_4) > v50)) + abs((v(s1_5) > v50) - (v(ref_s1_5) > v50)) + abs((v(s2_0) > v50) - (v(ref_s2_0) > v50)) + abs((v(s2_1) > v50) - (v(ref_s2_1) > v50)) +
-+    abs((v(s2_2) > v50) - (v(ref_s2_2) > v50)) + abs((v(s2_3) > v50) - (v(ref_s2_3) > v50)) + abs((v(s2_4) > v50) - (v(ref_s2_4) > v50)) + abs((v(s2_5) > v50) - (v(ref_s2_5) > v50)) +
-+    abs((v(s3_0) > v50) - (v(ref_s3_0) > v50)) + abs((v(s3_1) > v50) - (v(ref_s3_1) > v50)) + abs((v(s3_2) > v50) - (v(ref_s3_2) > v50)) + abs((v(s3_3) > v50) - (v(ref_s3_3) > v50)) +
-+    abs((v(s3_4) > v50) - (v(ref_s3_4) > v50)) + abs((v(s3_5) > v50) - (v(ref_s3_5) > v50)) + abs((v(d1) > v50) - (v(ref_d1) > v50)) + abs((v(d2) > v50) - (v(ref_d2) > v50)) +
-+    abs((v(d3) > v50) - (v(ref_d3) > v50)) + abs((v(r0) > v50) - (v(ref_r0) > v50)) + abs((v(r1) > v50) - (v(ref_r1) > v50)) + abs((v(r2) > v50) - (v(ref_r2) > v50)) +
-+    abs((v(r3) > v50) - (v(ref_r3) > v50)) + abs((v(r4) > v50) - (v(ref_r4) > v50)) + abs((v(r5) > v50) - (v(ref_r5) > v50)) + abs((v(cl0) > v50) - (v(ref_cl0) > v50)) +
-+    abs((v(cl1) > v50) - (v(ref_cl1) > v50)) + abs((v(cl2) > v50) - (v(ref_cl2) > v50)) + abs((v(cl3) > v50) - (v(ref_cl3) > v50)) + abs((v(cl4) > v50) - (v(ref_cl4) > v50)) +
-+    abs((v(cl5) > v50) - (v(ref_cl5) > v50)) + abs((v(lr) > v50) - (v(ref_lr) > v50)))'
-
-* ----------------------------------------------------------------------------
-* Destinations and SAMPLE at the switches
-* ----------------------------------------------------------------------------
-* v(window) counts the windows of the switches from window 0, and v(phase)
-* runs from 0 to 1 across each. Every group must have exactly one destination
-* and no pair more than one group in the check slot from 0.6 to 0.8 of each
-* window, from the first edge on. SAMPLE must be low at 0.75 of windows 3k+1
-* and high at 0.25 of every window and at 0.75 of the others, from window -3
-* on. Each failure adds 1 V for exactly one slot of 0.2 windows, so the
-* integrals divided by the slot give failure counts.
-bwindow  window  0 v = 'floor((time - window0)/tclk)'
-bphase   phase   0 v = '(time - window0)/tclk - v(window)'
-bslot    slot    0 v = 'time > tfirst + tclk && v(phase) > 0.6 && v(phase) < 0.8'
-bdestination destination 0 v = 'v(slot) * (
-+    abs((v(en_s1_0) > v50) + (v(en_s1_1) > v50) + (v(en_s1_2) > v50) + (v(en_s1_3) > v50) + (v(en_s1_4) > v50) + (v(en_s1_5) > v50) + (v(en_d1) > v50) - 1) +
-+    abs((v(en_s2_0) > v50) + (v(en_s2_1) > v50) + (v(en_s2_2) > v50) + (v(en_s2_3) > v50) + (v(en_s2_4) > v50) + (v(en_s2_5) > v50) + (v(en_d2) > v50) - 1) +
-+    abs((v(en_s3_0) > v50) + (v(en_s3_1) > v50) + (v(en_s3_2) > v50) + (v(en_s3_3) > v50) + (v(en_s3_4) > v50) + (v(en_s3_5) > v50) + (v(en_d3) > v50) - 1)
-+  + ((v(en_s1_0) > v50) + (v(en_s2_0) > v50) + (v(en_s3_0) > v50) > 1) + ((v(en_s1_1) > v50) + (v(en_s2_1) > v50) + (v(en_s3_1) > v50) > 1) + ((v(en_s1_2) > v50) + (v(en_s2_2) > v50) + (v(en_s3_2) > v50) > 1) +
-+    ((v(en_s1_3) > v50) + (v(en_s2_3) > v50) + (v(en_s3_3) > v50) > 1) + ((v(en_s1_4) > v50) + (v(en_s2_4) > v50) + (v(en_s3_4) > v50) > 1) + ((v(en_s1_5) > v50) + (v(en_s2_5) > v50) + (v(en_s3_5) > v50) > 1))'
-bexpect  expect  0 v = 'v(window) >= 0 && abs(v(window) - 3*floor(v(window)/3) - 1) < 0.5 && v(phase) > 0.5'
-bsampled sampled 0 v = 'time > window0 - 3*tclk && (abs(v(phase) - 0.25) < 0.1 || abs(v(phase) - 0.75) < 0.1)'
-bsamplefault samplefault 0 v = 'v(sampled) * abs((v(sample) < v50) - v(expect))'
+* The deck writes the switch gate lines, SAMPLE, the sequencer's outputs and
+* the RTL's at every accepted time point, with its timing, and the post script
+* counts the failures against half the supply, and the windows and SAMPLE
+* falls of the record:
+* - destination_failures: every group has exactly one destination and no pair
+*   more than one group in the slot from 0.6 to 0.8 of each window of the
+*   switches, from the first edge on;
+* - sample_failures: SAMPLE is low at 0.75 of windows 3k+1 and high at 0.25 of
+*   every window and at 0.75 of the others, over slots of 0.2 window around
+*   those points, from window -3 on;
+* - phase_mismatch_ns: time during which outputs of the kit-cell sequencer
+*   differ from the RTL, each counted, from 3 ns after each falling clock edge
+*   to the next one and from the release of reset on.
+* A failure that lasts a whole slot counts 1.
+.csparam t_tclk    = {tclk}
+.csparam t_tfirst  = {tfirst}
+.csparam t_tfall   = {tfall}
+.csparam t_release = {release}
+.csparam t_window0 = {window0}
+.csparam t_tstop   = {tstop}
+.csparam t_frame0  = {frame0}
+.csparam t_vdd     = {vdd}
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 .option klu
-* analysis time in the log, for the simulation budget
-.option acct
-.tran 0.5n {tstop}
-.meas tran mismatch_vs         integ v(mismatch)     from={release} to={tstop}
-.meas tran phase_mismatch_ns   param='1e9*mismatch_vs'
-.meas tran destination_vs      integ v(destination)  from=0 to={tstop}
-.meas tran destination_failures param='floor(destination_vs/(0.2*tclk) + 0.5)'
-.meas tran sample_vs           integ v(samplefault)  from=0 to={tstop}
-.meas tran sample_failures     param='floor(sample_vs/(0.2*tclk) + 0.5)'
-.meas tran sample_falls        param='floor((tstop - window0 - 1.5*tclk)/(3*tclk)) + 1'
-.meas tran windows             param='floor((tstop - window0)/tclk) + 4'
-.meas tran logic_current       avg i(vlogic)         from={frame0} to={frame0 + 18*tclk}
-.meas tran sequencer_uw        param='-1e6*vdd*logic_current'
+
+.control
+* XSPICE devices cut trtol to 1 unless told, so the analog default of 7 is set.
+* It halves the time points and reads sequencer_uw 0.6% higher at tt (35.05
+* against 34.85 uW), and the counts stay 0.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save v(sample)
++ v(en_s1_0) v(en_s1_1) v(en_s1_2) v(en_s1_3) v(en_s1_4) v(en_s1_5) v(en_d1)
++ v(en_s2_0) v(en_s2_1) v(en_s2_2) v(en_s2_3) v(en_s2_4) v(en_s2_5) v(en_d2)
++ v(en_s3_0) v(en_s3_1) v(en_s3_2) v(en_s3_3) v(en_s3_4) v(en_s3_5) v(en_d3)
++ v(s1_0) v(s1_1) v(s1_2) v(s1_3) v(s1_4) v(s1_5) v(s2_0) v(s2_1) v(s2_2)
++ v(s2_3) v(s2_4) v(s2_5) v(s3_0) v(s3_1) v(s3_2) v(s3_3) v(s3_4) v(s3_5)
++ v(d1) v(d2) v(d3) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5)
++ v(cl0) v(cl1) v(cl2) v(cl3) v(cl4) v(cl5) v(lr)
++ v(ref_s1_0) v(ref_s1_1) v(ref_s1_2) v(ref_s1_3) v(ref_s1_4) v(ref_s1_5) v(ref_s2_0) v(ref_s2_1) v(ref_s2_2)
++ v(ref_s2_3) v(ref_s2_4) v(ref_s2_5) v(ref_s3_0) v(ref_s3_1) v(ref_s3_2) v(ref_s3_3) v(ref_s3_4) v(ref_s3_5)
++ v(ref_d1) v(ref_d2) v(ref_d3) v(ref_r0) v(ref_r1) v(ref_r2) v(ref_r3) v(ref_r4) v(ref_r5)
++ v(ref_cl0) v(ref_cl1) v(ref_cl2) v(ref_cl3) v(ref_cl4) v(ref_cl5) v(ref_lr)
++ i(vlogic)
+* The checks judge levels over slots of 0.2 window (5.6 ns). A step of at most
+* 0.1 window puts an accepted time point inside every slot, so that no slot is
+* judged from two points outside it alone. Edges set shorter steps.
+* $& gives six digits, so the run ends 0.1 ns after tstop to cover it.
+let tmax = 0.1*t_tclk
+let stop = t_tstop + 1e-10
+tran 0.5n $&stop 0 $&tmax
+* time points and analysis time in the log, for the simulation budget
+rusage all
+wrdata nodes.txt v(sample)
++ v(en_s1_0) v(en_s1_1) v(en_s1_2) v(en_s1_3) v(en_s1_4) v(en_s1_5) v(en_d1)
++ v(en_s2_0) v(en_s2_1) v(en_s2_2) v(en_s2_3) v(en_s2_4) v(en_s2_5) v(en_d2)
++ v(en_s3_0) v(en_s3_1) v(en_s3_2) v(en_s3_3) v(en_s3_4) v(en_s3_5) v(en_d3)
++ v(s1_0) v(s1_1) v(s1_2) v(s1_3) v(s1_4) v(s1_5) v(s2_0) v(s2_1) v(s2_2)
++ v(s2_3) v(s2_4) v(s2_5) v(s3_0) v(s3_1) v(s3_2) v(s3_3) v(s3_4) v(s3_5)
++ v(d1) v(d2) v(d3) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5)
++ v(cl0) v(cl1) v(cl2) v(cl3) v(cl4) v(cl5) v(lr)
++ v(ref_s1_0) v(ref_s1_1) v(ref_s1_2) v(ref_s1_3) v(ref_s1_4) v(ref_s1_5) v(ref_s2_0) v(ref_s2_1) v(ref_s2_2)
++ v(ref_s2_3) v(ref_s2_4) v(ref_s2_5) v(ref_s3_0) v(ref_s3_1) v(ref_s3_2) v(ref_s3_3) v(ref_s3_4) v(ref_s3_5)
++ v(ref_d1) v(ref_d2) v(ref_d3) v(ref_r0) v(ref_r1) v(ref_r2) v(ref_r3) v(ref_r4) v(ref_r5)
++ v(ref_cl0) v(ref_cl1) v(ref_cl2) v(ref_cl3) v(ref_cl4) v(ref_cl5) v(ref_lr)
+set numdgt=10
+print t_tclk t_tfirst t_tfall t_release t_window0 t_tstop > timing.txt
+
+let frame_end = t_frame0 + 18*t_tclk
+meas tran logic_current avg i(vlogic) from=$&t_frame0 to=$&frame_end
+let sequencer_uw = -1e6*t_vdd*logic_current
+print sequencer_uw
+.endc
 .end
