@@ -841,6 +841,28 @@ loosens the floor instead (tap 2 moved to 0.264% at chgtol 1e-13, Kit and
 tool notes, ngspice). The other corners and the mismatch samples were first run with
 these settings in the CI run of the README, section 5.
 
+4.13 Sequencer bench held at trtol 1
+------------------------------------
+
+The sequencer bench (``signoff sim signoff/rhitap.toml sequencer --corner
+tt``, 76 windows) took 1,005 CPU s with 16,887 accepted and 4,525 rejected
+time points. Its behavioural check sources were not the cause, because
+dropping them saved 4% on a 20-window cut at the same points. The cost came
+from ngspice cutting trtol to 1 for the XSPICE reference and from the 0.5 ns
+print step capping the internal step. The deck now sets ``xtrtol=7`` and
+caps the step at 0.1 window, so that every check slot of 0.2 window holds an
+accepted point. It writes the switch gate lines, SAMPLE and the outputs of
+both views, and benches/sequencer.py counts the same failures by integrating
+exactly between time points, threshold crossings and slot edges. At tt the
+bench takes 458 CPU s with 6,903 accepted and 1,606 rejected points, both
+rows read 0 failures, and sequencer_uw reads 35.05 against 34.85 uW.
+
+The planted logic fault (a test select decoded from the wrong bit) reads 0
+on this bench before and after the change, because each group still has one
+destination and no pair two groups. The logic bench is its row. With the
+fault in the kit cells alone, against the RTL as it is, phase_mismatch_ns
+read 297.3.
+
 5 Array layout
 ==============
 
