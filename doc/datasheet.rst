@@ -179,7 +179,7 @@ and driver rows also run at -20 C and 85 C at each corner.
 -----------
 
 The figures below are the worst over the corners of one run of ``.ci/run`` on
-a clean clone of commit b157237, which runs ``signoff run signoff/rhitap.toml`` and ``signoff
+a clean clone of commit e4f9aae, which runs ``signoff run signoff/rhitap.toml`` and ``signoff
 run signoff/array.toml``. The netlist column says which view of the circuit
 made the figure. "Extracted" means the array from its drawn layout
 (capacitance only) with the bias, driver, buffer and sequencer as schematic
@@ -200,19 +200,19 @@ sequencer after the OpenROAD flow at its slow and fast Liberty corners.
      - Bench
    * - Alias rejection, 0.5 MHz over 11.5 MHz (dB)
      - 40 min
-     - 46.64
+     - 46.67
      - ff_hot
      - extracted
      - alias
    * - Alias rejection at tt (dB)
      - 40 min
-     - 47.30
+     - 47.31
      - tt
      - extracted
      - alias
    * - Alias rejection, six mismatch samples (dB, stretch)
      - 46 min
-     - 47.08
+     - 47.32
      - tt
      - extracted
      - alias
@@ -254,19 +254,19 @@ sequencer after the OpenROAD flow at its slow and fast Liberty corners.
      - im3
    * - Conversion gain at 0.5 MHz (dB)
      - 9 to 15
-     - 9.40 to 14.43
+     - 9.39 to 14.42
      - ss_cold 85 C, ff_hot -20 C
      - extracted
      - gain
    * - Conversion gain at tt and 27 C (dB)
      - 9 to 15
-     - 11.97
+     - 11.96
      - tt
      - extracted
      - gain
    * - Gain rise and fall against tt (dB)
      - 3 max
-     - 2.46 and 2.57
+     - 2.46 and 2.58
      - all
      - extracted
      - gain
@@ -332,13 +332,13 @@ sequencer after the OpenROAD flow at its slow and fast Liberty corners.
      - sequencer
    * - Model alias rejection, block runs at tt (dB)
      - 40 min
-     - 49.07
+     - 49.11
      - tt
      - model
      - model
    * - Model against the transistors at tt (dB)
      - 3 max
-     - 1.76
+     - 1.80
      - tt
      - model
      - model, alias
@@ -381,7 +381,7 @@ tt`` runs the same bench). The model meets the ideal within 0.67 dB below
 6 MHz, and the loss there comes mostly from the read bus, which keeps part
 of the previous sample. The notches at 12 and 24 MHz reach about -50 and
 -55 dB, set by the dilution of the charge into the group nodes. The largest
-departure, -46 dB at 38.5 MHz, is the window's own sinc null, which lies near
+departure, -47 dB at 38.5 MHz, is the window's own sinc null, which lies near
 38.5 MHz because the groups are steered for about 26.1 ns of each 27.8 ns
 window, the rest being the wide pulse after each rising edge.
 
@@ -402,7 +402,7 @@ The read buffer is shown with the capacitor pair at 0.75, 0.9 and 1.05 V, the
 edges and middle of the output common-mode window, and with a step of 132 mV
 a side, from one pair at the level less 132 mV to the next at the level plus
 132 mV. That swing is the largest output of any bench, the two IM3 tones of
-25 mV peak at the greatest conversion gain of 14.43 dB. The table below gives
+25 mV peak at the greatest conversion gain of 14.42 dB. The table below gives
 the settling to 0.5% after the read gate changes, the buffer's gain at
 0.5 MHz and the margin of the output sink over its saturation edge at the
 lowest output (``signoff sim signoff/rhitap.toml buffer --corner

@@ -583,6 +583,62 @@ ss_cold`` and ``--corner ff_hot``, each at -20 and 85 C). The table of
 section 3.11 and the SDC take the new figures. Every move is a few
 picoseconds, inside the 0.1 and 0.3 ns by which the SDC widens the window.
 
+3.20 Gap events gathered without fewer time points
+--------------------------------------------------
+
+The alias deck at tt was cut to 0.8 us and run by hand on one thread with
+``rusage all``, with the latch driver and with variants of it, each group of
+runs side by side on one machine. At xtrtol 14 the present driver takes
+5,466 accepted and 1,524 rejected points per us, about 155 a window. With
+the array replaced by a load of switch gates on every EN and ENB the deck
+takes the same points, and with the driver's outputs tied off it takes 73 a
+window, so the driver sets the step, and its own devices carry about 37% of
+the CPU at equal points. The 3 ns after the rising edge are covered at
+about three points per 100 ps, and the node that limits the step moves
+every step or two among gate stacks, latches, pulse lines and gate lines.
+
+None of the variants below moved the points by more than 2%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Accepted points per us
+     - Result
+   * - Present driver
+     - 5,466
+     - Every driver row met
+   * - CLK into the gap logic, a delay line that resets at once, latch
+       clock from DUMP
+     - 5,366
+     - Gap 0.495 ns at ff_hot and -20 C, latches open ahead of the dump
+       gates
+   * - The same with the latch clock stage restored and DELAY2 1.6 um long
+     - 5,385
+     - Gap 1.564 ns at ss_cold and -20 C
+   * - EN and ENB each from one gate on matched WIDE and WIDEB lines
+     - 5,508
+     - 16% more CPU, 116 uW at tt, EN and ENB still 110 ps apart
+   * - CLK into the gap logic and latch clock inverters three and two
+       times wider
+     - 5,466
+     - Every driver row met, kit-cell phases settled before the gap ends
+   * - A gap made of one CLK pulse, without break-before-make (not a
+       working driver)
+     - 14% fewer
+     - Not usable
+
+The last working variant leaves the whole alias run at tt as it was (47.355
+dB in 1,140 CPU s against 47.302 dB in 1,147 CPU s, run side by side) and
+moves tap 2 at tt from 0.009% to 0.100%. It lets the kit-cell phases of the
+driver_cells bench settle 0.044, 0.122 and 0.017 ns before the gap ends at
+tt, ss_cold and ff_hot (``signoff sim signoff/rhitap.toml driver_cells
+--corner tt,ss_cold,ff_hot``), where the present driver leaves them 0.096 to
+0.119 ns late (section 3.17). It has not been run through the whole circuit
+at every corner and is not taken. A cheaper simulation must come from fewer
+driver devices or from the tolerances of the decks (section 4.12), not from
+the timing of the gap.
+
 4 Benches
 =========
 
@@ -862,6 +918,25 @@ on this bench before and after the change, because each group still has one
 destination and no pair two groups. The logic bench is its row. With the
 fault in the kit cells alone, against the RTL as it is, phase_mismatch_ns
 read 297.3.
+
+4.14 CI time with the deck settings
+-----------------------------------
+
+One CI run on a clean clone with the settings of sections 4.12 and 4.13 took
+227 ngspice CPU minutes and 39 minutes of wall time on 8 cores, 298
+yardsticks against about 560 before them (README, section 5). That meets the
+368 CPU minutes and 60 minutes that halve the run of the flop driver and
+misses the aim of 200 minutes and 30 minutes (about 225 yardsticks). Against
+the README table of the run before, the alias figure at ff_hot moved from
+46.641 to 46.673 dB, the least mismatch sample from 47.077 to 47.316 dB (the
+same sample), the greatest from 48.080 to 47.943 dB, IM3 at ff_hot from
+-53.773 to -53.772 dBc, the gain from 9.399 and 14.428 to 9.387 and 14.424
+dB, and the model from 49.065 to 49.105 dB. The taps bench ran as before and
+read the same figures. The alias and taps benches now take 60% of the run.
+The driver sets the step of every whole-circuit run (section 3.20), so the
+next savings are fewer driver devices, a taps deck whose tolerance can be
+loosened without moving its figures, and an extraction with the wiring
+lumped per net.
 
 5 Array layout
 ==============

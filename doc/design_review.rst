@@ -118,8 +118,8 @@ or run that covers it here.
        runs.
      - Row model_alias and the goal model_agreement_db. The model bench
        (``signoff sim signoff/rhitap.toml model --corner tt``, extracted
-       array) reads 49.07 dB against 47.30 dB on the transistors with the
-       latch driver, 1.76 dB apart; the node dilution is the main loss
+       array) reads 49.11 dB against 47.31 dB on the transistors with the
+       latch driver, 1.80 dB apart; the node dilution is the main loss
        (design notes, section 6.7).
 
 The follower shifts the level by one VGS, so the ADC sees a common mode near
@@ -411,7 +411,7 @@ read 48.34 dB against the 47.48 dB of the transistors (function_tt) with the
 flop driver, so the goal model_agreement_db was 0.86 dB against 3. With the
 node capacitances set to 0 the model read 53.41 dB, which is the loss the
 finding foresaw. With the latch driver, in the CI run of the README,
-section 1, it reads 49.07 dB against 47.30 dB, 1.76 dB apart.
+section 1, it reads 49.11 dB against 47.31 dB, 1.80 dB apart.
 
 S1. ``signoff sim signoff/rhitap.toml flow`` routes the sequencer through the
 stock OpenROAD flow on sky130hd at the slow and fast Liberty corners with a

@@ -28,7 +28,7 @@ response, is [doc/datasheet.rst](doc/datasheet.rst).
 
 The table below is signoff's spec/table.md from `signoff run
 signoff/rhitap.toml` in one run of `.ci/run` on a clean clone of commit
-b157237, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+e4f9aae, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The Where
 column gives the corner of the worst figure. The gain and driver rows run at
 -20 C and 85 C at each corner, and the mismatch rows at tt with fixed seeds.
@@ -47,21 +47,21 @@ any block of a run is a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical, 0.5 MHz over its 11.5 MHz alias | at least 40 | 47.302 | dB | tt | 47.302 | 47.302 | met on the schematic |
-| Output at 0.5 MHz from 11.5 MHz, below that from 0.5 MHz, untrimmed | at least 40 | 46.641 | dB | ff_hot | 46.641 | 47.302 | met on the schematic |
-| Alias rejection under mismatch at typical (stretch) | at least 46 | 47.077 | dB | tt sample 2 | 47.077 | 48.08 | met on the schematic (stretch) |
+| Whole circuit at typical, 0.5 MHz over its 11.5 MHz alias | at least 40 | 47.306 | dB | tt | 47.306 | 47.306 | met on the schematic |
+| Output at 0.5 MHz from 11.5 MHz, below that from 0.5 MHz, untrimmed | at least 40 | 46.673 | dB | ff_hot | 46.673 | 47.496 | met on the schematic |
+| Alias rejection under mismatch at typical (stretch) | at least 46 | 47.316 | dB | tt sample 2 | 47.316 | 47.943 | met on the schematic (stretch) |
 | Tap ratio 2 against ideal, test mode, untrimmed | at most 1 | 0.085069 | % | ss_cold | 0.0094333 | 0.085069 | met on the schematic |
 | Tap ratio 3 against ideal, test mode, untrimmed | at most 1 | 0.1753 | % | ss_cold | 0.091556 | 0.1753 | met on the schematic |
 | Tap ratio 2 against ideal, mismatch run | at most 1 | 0.33982 | % | tt sample 5 | 0.013265 | 0.33982 | met on the schematic |
 | Tap ratio 3 against ideal, mismatch run | at most 1 | 0.29705 | % | tt sample 4 | 0.026709 | 0.29705 | met on the schematic |
-| IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -53.773 | dBc | ff_hot | -60.046 | -53.773 | met on the schematic |
-| Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 9.3988 | dB | ss_cold temp=85 | 9.3988 | 14.428 | met on the schematic |
-| Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.93839 | V | ss_cold | 0.86889 | 0.93839 | met on the schematic |
+| IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -53.772 | dBc | ff_hot | -59.911 | -53.772 | met on the schematic |
+| Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 9.3871 | dB | ss_cold temp=85 | 9.3871 | 14.424 | met on the schematic |
+| Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.93829 | V | ss_cold | 0.86851 | 0.93829 | met on the schematic |
 | Buffer settling to 0.5% into 1 pF | at most 60 | 44.297 | ns | ss_cold | 34.37 | 44.297 | met on the schematic |
 | Phase margin of the buffer loop | at least 45 | 61.135 | deg | tt | 61.135 | 63.459 | met on the schematic |
 | Total power, sequencer included | at most 0.6 | 0.40973 | mW | tt | 0.40973 | 0.40973 | met on the schematic |
 | Input-referred noise at 0.5 MHz, .noise estimate (stretch) | at most 50 | 54.181 | nV/rtHz | ff_hot | 52.1 | 54.181 | missed on the schematic (stretch) |
-| Model alias rejection from block runs at typical | at least 40 | 49.065 | dB | tt | 49.065 | 49.065 | met on the schematic |
+| Model alias rejection from block runs at typical | at least 40 | 49.105 | dB | tt | 49.105 | 49.105 | met on the schematic |
 | Self-checking sequencer bench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations of the sequencer layout | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -84,13 +84,13 @@ any block of a run is a schematic.
 | Output sink VDS over VDSAT at the lowest output, pair at 1.05 V | at least 0 | 317.05 | mV | ss_cold | 317.05 | 425.95 | met on the schematic |
 | One destination per group in every window | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | SAMPLE falls once every three windows | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Least conversion gain at 0.5 MHz over the temperature range | at least 9 | 9.3988 | dB | ss_cold temp=85 | 9.3988 | 14.428 | met on the schematic |
-| Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.428 | dB | ff_hot temp=-20 | 9.3988 | 14.428 | met on the schematic |
-| Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 11.971 | dB | tt | 11.971 | 11.971 | met on the schematic |
+| Least conversion gain at 0.5 MHz over the temperature range | at least 9 | 9.3871 | dB | ss_cold temp=85 | 9.3871 | 14.424 | met on the schematic |
+| Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.424 | dB | ff_hot temp=-20 | 9.3871 | 14.424 | met on the schematic |
+| Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 11.964 | dB | tt | 11.964 | 11.964 | met on the schematic |
 
 That run of `signoff run signoff/rhitap.toml` ended SIGNOFF PASS. The goals
-read model_agreement_db 1.76 dB, gain_rise_db 2.46 dB and gain_fall_db
-2.57 dB against 3 dB each. Each of the four planted faults failed its row:
+read model_agreement_db 1.80 dB, gain_rise_db 2.46 dB and gain_fall_db
+2.58 dB against 3 dB each. Each of the four planted faults failed its row:
 the buffer's shunt device (stability 17.2 deg at ss_cold, settling 73.1 ns
 at ff_hot), a test select decoded from the wrong bit in the sequencer (746
 failures of the logic bench) and one G3 cell drawn on the G2 lines (model
@@ -181,38 +181,48 @@ The repository is laid out as below.
 
 ## 5 Simulation time
 
-The run of `.ci/run` above took 80 minutes of wall time on 8 cores, alone on
-the machine, with both configurations run side by side. Its ngspice runs
-took 498 CPU minutes, against about 736 in the run before the driver of phase
-latches. Both miss the aim of 200 CPU minutes and 30 minutes on 8 cores,
-and the 368 CPU minutes and 60 minutes that halving the earlier run calls
-for, so the figure is on signoff/pending (ci_cpu_minutes). The table below
-gives each bench's runs in that CI run. CPU minutes are the analysis time
-that ngspice prints in each run's log, except for the model bench, whose
-block runs print none and are given as their wall time, each on its own
-core. Runs of a planted fault are counted with their bench.
+The run of `.ci/run` above took 39 minutes of wall time on 8 cores, alone on
+the machine, with both configurations run side by side, `make test` included
+(about 5 minutes). Its ngspice runs took 227 CPU minutes. The same run costs
+about 1.9 times more CPU on one machine than on another, so the cost is also
+given in yardsticks: the CPU seconds over the least analysis time of three
+one-thread runs of a fixed ring of 21 sky130 inverters (Kit and tool notes,
+Comparing machines), which read 45.71 s on that machine while it was idle.
+The run comes to 298 yardsticks, against about 560 for the run of the latch
+driver before the deck settings of the design notes, sections 4.12 and 4.13.
+That meets the 368 CPU minutes and 60 minutes on 8 cores that halve the run
+of the flop driver (about 420 yardsticks), and misses the aim of 200 CPU
+minutes and 30 minutes (about 225 yardsticks), so the figure stays on
+signoff/pending (ci_cpu_minutes).
 
-| Bench | Configuration | Runs | CPU minutes a run | CPU minutes in all |
-|---|---|---|---|---|
-| alias | rhitap | 9 | 22.0 to 25.3 | 218.1 |
-| im3 | rhitap | 3 | 24.2 to 26.8 | 76.1 |
-| taps | rhitap | 13 | 4.8 to 5.2 | 65.0 |
-| gain | rhitap | 7 | 6.1 to 7.5 | 47.8 |
-| array_taps | array | 3 | 9.5 to 9.8 | 28.9 |
-| model, with its fault | rhitap | 4 | 4.6 to 5.6 | 20.5 |
-| sequencer | rhitap | 1 | 18.7 | 18.7 |
-| power | rhitap | 1 | 9.5 | 9.5 |
-| buffer, with its two faults | rhitap | 9 | 0.7 to 0.8 | 6.6 |
-| driver | rhitap | 6 | 0.9 to 1.1 | 6.1 |
-| noise | rhitap | 3 | 0.1 | 0.3 |
-| total | | 59 | | 497.6 |
+The table below gives each bench's runs in that CI run. CPU minutes are the
+analysis time that ngspice prints in each run's log, the model bench's block
+runs included. Runs of a planted fault are counted with their bench.
 
-The alias and IM3 benches take 59% of the total. Their records can't be
-shortened (Rhitap architecture, section 4), and each run still takes about
-190 accepted time points a window, against about 73 with ideal gate edges
-(design notes, sections 3.14 and 4.9). The logic and flow benches run no
-ngspice, and the build in `make test` runs the OpenROAD flow once more for
-the power bench's routed netlist, in under 3 minutes. Each bench's time-out
-in signoff/rhitap.toml and signoff/array.toml is at least twice its longest
-wall time in that run (alias and IM3 75 minutes, sequencer 55, taps 45,
-model 40, power and gain 30, array_taps 20).
+| Bench | Configuration | Runs | CPU minutes a run | CPU minutes in all | Yardsticks |
+|---|---|---|---|---|---|
+| alias | rhitap | 9 | 9.3 to 10.0 | 86.8 | 113.9 |
+| taps | rhitap | 13 | 3.5 to 3.9 | 48.7 | 63.9 |
+| gain | rhitap | 7 | 3.3 to 5.0 | 26.7 | 35.1 |
+| im3 | rhitap | 3 | 8.4 to 8.9 | 26.1 | 34.2 |
+| model, with its fault | rhitap | 4 | 2.2 to 2.6 | 9.7 | 12.7 |
+| sequencer | rhitap | 1 | 7.2 | 7.2 | 9.4 |
+| power | rhitap | 1 | 7.1 | 7.1 | 9.3 |
+| buffer, with its two faults | rhitap | 9 | 0.6 to 0.8 | 6.0 | 7.8 |
+| driver | rhitap | 6 | 0.6 to 0.8 | 4.3 | 5.7 |
+| array_taps | array | 3 | 1.3 to 1.5 | 4.2 | 5.5 |
+| noise | rhitap | 3 | 0.1 | 0.2 | 0.3 |
+| total | | 59 | | 227.0 | 297.9 |
+
+The alias and taps benches take 60% of the total. The alias and IM3 records
+can't be shortened (Rhitap architecture, section 4), and the driver sets the
+time step of every whole-circuit run. Gathering the gap's events into fewer
+instants moved the time points by 2% or less (design notes, section 3.20),
+so the next savings must come from fewer driver devices, from the taps deck,
+whose tolerances moved its figures too far (section 4.12), and from an
+extraction with the wiring lumped per net. The logic and flow benches run
+no ngspice, and the build in `make test` runs the OpenROAD flow once more
+for the power bench's routed netlist, in under 3 minutes. Each bench's
+time-out in signoff/rhitap.toml and signoff/array.toml is at least twice
+its longest wall time in that run (alias 10.3 minutes, IM3 9.1, power 7.7,
+sequencer 7.5, gain 5.2, taps 4.1, model 3.2, array_taps 1.5).
