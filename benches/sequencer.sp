@@ -222,20 +222,8 @@ areference_out [s1_0_d s1_1_d s1_2_d s1_3_d s1_4_d s1_5_d
 * ----------------------------------------------------------------------------
 * Checks
 * ----------------------------------------------------------------------------
-* The deck writes the switch gate lines, SAMPLE, the sequencer's outputs and
-* the RTL's at every accepted time point, with its timing, and the post script
-* counts the failures against half the supply, and the windows and SAMPLE
-* falls of the record:
-* - destination_failures: every group has exactly one destination and no pair
-*   more than one group in the slot from 0.6 to 0.8 of each window of the
-*   switches, from the first edge on;
-* - sample_failures: SAMPLE is low at 0.75 of windows 3k+1 and high at 0.25 of
-*   every window and at 0.75 of the others, over slots of 0.2 window around
-*   those points, from window -3 on;
-* - phase_mismatch_ns: time during which outputs of the kit-cell sequencer
-*   differ from the RTL, each counted, from 3 ns after each falling clock edge
-*   to the next one and from the release of reset on.
-* A failure that lasts a whole slot counts 1.
+* benches/sequencer.py counts the destination, SAMPLE and RTL failures from
+* the nodes and timing that the analysis writes, against half the supply.
 .csparam t_tclk    = {tclk}
 .csparam t_tfirst  = {tfirst}
 .csparam t_tfall   = {tfall}

@@ -308,8 +308,8 @@ for that cost. Its findings are below.
      - CI overrun
      - The driver is designed for simulation cost as well as power and is
        measured on the 0.8 us alias deck.
-     - The profile of the design notes, section 3.14, and the CPU table of
-       the README, section 5.
+     - The profiles of the design notes, sections 3.14 and 3.20, and the
+       CPU table of the README, section 5.
    * - R19
      - The gates that must move, the wide net, the latch clocks and the pulse
        line come to about 100 uW, so a 60 uW driver can't be reached.
