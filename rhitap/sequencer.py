@@ -31,7 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError
-from .waveform import column
+from .waveform import column, crossings
 
 GROUPS = (1, 2, 3)
 PAIRS = range(6)
@@ -92,14 +92,6 @@ def read_timing(path):
     if not (0 < timing.tclk and 0 <= timing.tfirst < timing.release < timing.window0 < timing.tstop):
         raise MeasurementError(f"{path}: times out of order: {timing}")
     return timing
-
-
-def crossings(time, signal, threshold):
-    """Times at which signal crosses threshold either way, by linear interpolation."""
-    above = signal > threshold
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    start, stop = signal[index], signal[index + 1]
-    return time[index] + (threshold - start) / (stop - start) * (time[index + 1] - time[index])
 
 
 def periodic(origin, period, fractions, start, stop):

@@ -44,12 +44,21 @@ def column(table, name):
         raise MeasurementError(f"no vector {name} (there are {', '.join(table)})") from None
 
 
+def _crossing_times(time, signal, threshold, index):
+    start, stop = signal[index], signal[index + 1]
+    return time[index] + (threshold - start) / (stop - start) * (time[index + 1] - time[index])
+
+
 def falling_edges(time, signal, threshold):
     """Times at which signal falls through threshold, by linear interpolation."""
     above = signal > threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    start, stop = signal[index], signal[index + 1]
-    return time[index] + (start - threshold) / (start - stop) * (time[index + 1] - time[index])
+    return _crossing_times(time, signal, threshold, np.nonzero(above[:-1] & ~above[1:])[0])
+
+
+def crossings(time, signal, threshold):
+    """Times at which signal crosses threshold either way, by linear interpolation."""
+    above = signal > threshold
+    return _crossing_times(time, signal, threshold, np.nonzero(above[:-1] != above[1:])[0])
 
 
 def sample(time, signal, instants):
