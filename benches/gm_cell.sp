@@ -51,7 +51,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Operating point, degeneration and load against tail
 * ----------------------------------------------------------------------------
-save all @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+save all @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 op
 let gm_device  = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let r_degen    = 0.1/abs(i(vrtest))
@@ -61,6 +61,12 @@ let source_v   = v(xdut.sp)
 let input_vds  = v(xdut.dp) - v(xdut.sp)
 let vcas_v     = v(vcas)
 print gm_r_half load_tail_pct source_v input_vds vcas_v
+
+* tail drain against its saturation voltage
+let tail_vds    = v(xdut.sp) - v(xdut.tp)
+let tail_vdsat  = @m.xdut.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin = tail_vds - tail_vdsat
+print tail_vds tail_vdsat tail_margin
 let r_degen_kohm = r_degen/1e3
 print r_degen_kohm
 

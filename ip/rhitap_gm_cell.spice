@@ -33,8 +33,12 @@ XR1   SP    SN    VSS        sky130_fd_pr__res_high_po    w=1    l=162
 * ----------------------------------------------------------------------------
 * 9 fingers of 0.8 um against 25 in the 10 uA reference diode give 3.6 uA.
 * L = 4 holds the tail within 1% while its drain moves from 0.3 to 0.4 V.
-XM5   SP    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=7.2  l=4    nf=9  ad=1.16  as=1.16  pd=10.9  ps=10.9
-XM6   SN    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=7.2  l=4    nf=9  ad=1.16  as=1.16  pd=10.9  ps=10.9
+XM5   SP    VBN   TP    VSS  sky130_fd_pr__nfet_01v8      w=7.2  l=4    nf=9  ad=1.16  as=1.16  pd=10.9  ps=10.9
+XM6   SN    VBN   TN    VSS  sky130_fd_pr__nfet_01v8      w=7.2  l=4    nf=9  ad=1.16  as=1.16  pd=10.9  ps=10.9
+* 19.7 kOhm drops 71 mV and cuts the tail's noise current about threefold.
+* Every device on the VBN and IBIAS lines in the bias block drops the same.
+XR2   TP    VSS   VSS        sky130_fd_pr__res_high_po    w=1    l=61
+XR3   TN    VSS   VSS        sky130_fd_pr__res_high_po    w=1    l=61
 
 * ----------------------------------------------------------------------------
 * Cascoded PMOS loads
