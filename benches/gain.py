@@ -9,14 +9,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rhitap.post import main, outputs  # noqa: E402
 from rhitap.spectrum import ratio_db, tone  # noqa: E402
+from rhitap.waveform import column, sample  # noqa: E402
 
 SAMPLES = 24
-AMPLITUDE = 25e-3
 
 
 def measure():
-    _, (_, values) = outputs("passband.txt", SAMPLES)
-    return {"gain_db": ratio_db(tone(values, 1), AMPLITUDE)}
+    table, (instants, values) = outputs("passband.txt", SAMPLES)
+    time = column(table, "time")
+    inputs = sample(time, column(table, "v(inp_s)"), instants) - sample(time, column(table, "v(inn_s)"), instants)
+    return {"gain_db": ratio_db(tone(values, 1), tone(inputs, 1))}
 
 
 if __name__ == "__main__":

@@ -26,9 +26,9 @@ rinn    inn_s   inn     1k
 set xtrtol=14
 set wr_singlescale
 set wr_vecnames
-save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
+save v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn) v(inp_s) v(inn_s)
 tran 2.5n 2.32u
 rusage time
-wrdata passband.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn)
+wrdata passband.txt v(sample) v(outp) v(outn) v(xdut.rdp) v(xdut.rdn) v(inp_s) v(inn_s)
 .endc
 .end

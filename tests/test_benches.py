@@ -22,17 +22,23 @@ def post(name):
     return module
 
 
-def write_samples(path, values, common=0.9, vdd=1.8):
-    """A wrdata table whose differential output is values[i] at the i-th falling edge of SAMPLE."""
+def write_samples(path, values, common=0.9, vdd=1.8, inputs=None):
+    """A wrdata table whose differential output is values[i] at the i-th falling edge of SAMPLE.
+
+    With inputs, the differential input v(inp_s) - v(inn_s) is inputs[i] over the same sample.
+    """
     rows = []
     for index, value in enumerate(values):
         start = index * PERIOD
         level = [common + value / 2, common - value / 2, common + value / 2 + 0.001 * index, common - value / 2]
+        if inputs is not None:
+            level += [common + inputs[index] / 2, common - inputs[index] / 2]
         rows.append([start + 1e-9, vdd, *level])
         rows.append([start + PERIOD / 2 - 1e-9, vdd, *level])
         rows.append([start + PERIOD / 2 + 1e-9, 0.0, *level])
         rows.append([start + PERIOD - 2e-9, 0.0, *level])
-    lines = [" ".join(NAMES)] + [" ".join(f"{number:.12e}" for number in row) for row in rows]
+    names = NAMES + (["v(inp_s)", "v(inn_s)"] if inputs is not None else [])
+    lines = [" ".join(names)] + [" ".join(f"{number:.12e}" for number in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -65,9 +71,17 @@ def test_alias_needs_every_sample(run):
         post("alias").measure()
 
 
-def test_gain(run):
+@pytest.mark.parametrize("amplitude, expected", [(0.025, 20 * math.log10(4)), (0.05, 20 * math.log10(2))])
+def test_gain(run, amplitude, expected):
+    inputs = np.concatenate([np.zeros(2), tone_record(24, 1, amplitude)])
+    write_samples(run / "passband.txt", np.concatenate([np.zeros(2), tone_record(24, 1, 0.1)]), inputs=inputs)
+    assert post("gain").measure()["gain_db"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_gain_needs_the_input(run):
     write_samples(run / "passband.txt", np.concatenate([np.zeros(2), tone_record(24, 1, 0.1)]))
-    assert post("gain").measure()["gain_db"] == pytest.approx(20 * math.log10(4), abs=1e-9)
+    with pytest.raises(MeasurementError):
+        post("gain").measure()
 
 
 def test_im3(run):
