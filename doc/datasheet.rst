@@ -182,8 +182,11 @@ The figures below are the worst over the corners of one run of ``.ci/run`` on
 a clean clone of commit e4f9aae, which runs ``signoff run signoff/rhitap.toml`` and ``signoff
 run signoff/array.toml``. The netlist column says which view of the circuit
 made the figure. "Extracted" means the array from its drawn layout
-(capacitance only) with the bias, driver, buffer and sequencer as schematic
-netlists. "Schematic" means a block bench on schematic netlists. "Model" is
+(capacitance only) with the bias, driver and buffer as schematic netlists.
+The alias, gain, IM3 and taps benches run the sequencer's RTL in Icarus
+through ngspice's d_cosim, and the power bench takes the sequencer as kit
+cells from its routed netlist. "Schematic" means a block bench on schematic
+netlists. The sequencer bench takes the synthesised netlist in kit cells. "Model" is
 the real-number model with its parameters fitted to block runs of the bias,
 extracted array, driver and buffers at the corner, and "routed" is the
 sequencer after the OpenROAD flow at its slow and fast Liberty corners.

@@ -35,10 +35,13 @@ column gives the corner of the worst figure. The gain and driver rows run at
 
 Every whole-circuit row (alias, gain, IM3, taps, common mode and power)
 simulates the array from its extracted layout (capacitance only), with the
-bias, driver, buffer and sequencer as schematic netlists. The power bench
-takes the sequencer as kit cells from its routed netlist. The noise bench
-also uses the extracted array. The buffer, driver and sequencer rows are
-block benches on schematic netlists. The model row comes from the
+bias, driver and buffer as schematic netlists. The alias, gain, IM3 and taps
+benches run the sequencer's RTL in Icarus through ngspice's d_cosim, and the
+power bench takes the sequencer as kit cells from its routed netlist. The
+noise bench also uses the extracted array. The buffer and driver rows are
+block benches on schematic netlists, the driver bench with the RTL through
+d_cosim, and the sequencer rows take the synthesised netlist in kit cells
+with the driver. The model row comes from the
 real-number model, fitted to block runs of the bias, extracted array, driver
 and buffers at tt. The logic rows simulate the RTL and the model, and the
 flow rows come from the OpenROAD flow of the sequencer at its slow and fast
