@@ -140,6 +140,63 @@ before either device turned off. The bench now reads each node against VREF
 as the first gate leaves its rail by 2%, which gives 3.9% at ss_cold and
 3.7% at ff_cold, and prints the kick within the turn-off step.
 
+1.11 Tail noise of the cell
+---------------------------
+
+The two tail sources carry half of the cell's noise current, because a
+plain mirror gives its whole gm of noise into the output. Each tail now has
+a res_high_po of 19.7 kOhm (w = 1, l = 61) under its source, which drops
+71 mV and degenerates the tail. Every device that the IBIAS and VBN lines
+drive in the bias block has a resistor of the same drop (7.1 kOhm under the
+10 uA devices, 35 kOhm under the 2 uA one), so the mirror ratios hold.
+The cell keeps its figures, as the table below shows (``signoff sim
+signoff/rhitap.toml gm_cell --corner tt,ss_cold,ff_hot --at temp=-20`` and
+``--at temp=85``, schematic netlists, before and after the resistors).
+The tail margin is its drain-source voltage less its saturation voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail margin (mV)
+     - Gm (uS)
+     - Output resistance (MOhm)
+     - Cell IM3 (dBc)
+   * - tt, -20 C
+     - 209 to 137
+     - 23.62 to 23.64
+     - 171.6 to 171.6
+     - -66.7 to -67.0
+   * - tt, 85 C
+     - 231 to 155
+     - 21.39 to 21.38
+     - 173.0 to 173.2
+     - -67.1 to -67.2
+   * - ss_cold, -20 C
+     - 188 to 107
+     - 21.65 to 21.69
+     - 139.4 to 130.1
+     - -69.0 to -69.4
+   * - ss_cold, 85 C
+     - 209 to 123
+     - 19.68 to 19.69
+     - 146.1 to 144.8
+     - -69.4 to -69.6
+   * - ff_hot, -20 C
+     - 230 to 168
+     - 26.22 to 26.22
+     - 185.5 to 185.1
+     - -63.7 to -63.9
+   * - ff_hot, 85 C
+     - 253 to 187
+     - 23.57 to 23.55
+     - 174.3 to 174.3
+     - -63.7 to -63.8
+
+The tail stays 107 mV or more out of triode at ss_cold and -20 C. The
+output resistance is taken at 0.9 V, and its low end (0.65 V) is 75 MOhm
+or more at -20 C and 12.6 MOhm or more at 85 C, as before.
+
 2 Buffer
 ========
 
