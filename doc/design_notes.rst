@@ -152,7 +152,8 @@ drive in the bias block has a resistor of the same drop (7.1 kOhm under the
 The cell keeps its figures, as the table below shows (``signoff sim
 signoff/rhitap.toml gm_cell --corner tt,ss_cold,ff_hot --at temp=-20`` and
 ``--at temp=85``, schematic netlists, before and after the resistors).
-The tail margin is its drain-source voltage less its saturation voltage.
+The tail margin is its drain-source voltage less its saturation voltage,
+and each entry gives the figure without and then with the resistors.
 
 .. list-table::
    :header-rows: 1
