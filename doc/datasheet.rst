@@ -363,8 +363,10 @@ sequencer after the OpenROAD flow at its slow and fast Liberty corners.
 
 The noise figure is an
 estimate from ``.noise`` of the array with every group node held at VREF,
-because ngspice has no periodic noise analysis. It misses the stretch figure
-of 50 nV/rtHz.
+because ngspice has no periodic noise analysis. The buffer and kT/C terms
+are referred to the input through the gain at the pair at each corner, with
+node dilution, the gap and the corner's C (design notes, section 4.15). It
+misses the stretch figure of 50 nV/rtHz.
 
 4.2 Frequency response
 ----------------------

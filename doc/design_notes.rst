@@ -700,7 +700,8 @@ at 0.65 V at ff_hot. The third leaves the tail about 0.23 V at ss_cold. The
 floor is then set by the degeneration resistor and the buffer pair, which no
 cell change reaches. None is taken, because a new cell must be drawn into
 the array and rerun through the whole circuit at every corner, and neither
-was done.
+was done. These terms were referred through Gm T / C, which section 4.15
+replaces.
 
 4.5 Taps bench stopped on the extracted array
 ---------------------------------------------
@@ -937,6 +938,103 @@ The driver sets the step of every whole-circuit run (section 3.20), so the
 next savings are fewer driver devices, a taps deck whose tolerance can be
 loosened without moving its figures, and an extraction with the wiring
 lumped per net.
+
+4.15 Noise referred through the gain at the pair
+------------------------------------------------
+
+The noise bench referred the buffer's sampled noise and the pair's kT/C to
+the input through Gm T / C, with the whole window and C fixed at 2 pF, while
+every group node was held at VREF. Node dilution, the gap and the corner's
+C never entered it, so both terms read low. The bench now takes the gain at
+the pair from a charge model of the schedule on quantities the deck
+measures at the corner. At each window the steered pair shares its charge
+with the freshly dumped group node, then both integrate Gm v over the
+on-time, and the node's charge is lost at the next dump. The deck measures
+the group Gm by .ac as before, and the capacitance of pair 0 and of each
+group node by AC probes on the extracted array, with the P and N sides
+driven apart at 10 MHz so that the coupling between them counts twice. The
+charge delivered from the opening of a steer gate to the opening of its
+dump gate is lost. That time is the driver bench's bbm_start_ns plus gap_ns
+of section 3.11, interpolated between -20 and 85 C. The cell term is
+referred as before, by each group's own current noise and Gm over the same
+windows. The model was not checked against a whole-circuit run, because the
+drawn array does not yet carry the 19.7 kOhm tail resistors of the schematic
+cell while the bias block expects them, and the gain bench at tt read
+-87.9 dB with the read bus near 0.29 V (``signoff sim signoff/rhitap.toml
+gain --corner tt --at temp=27``). For one G1 window into a cleared pair, the
+model predicts 67.84 mV from 100 mV, and the array_taps bench read
+67.48 mV (``signoff sim signoff/rhitap.toml array_taps --corner tt``).
+
+The table below gives the run ``signoff sim signoff/rhitap.toml noise
+--corner tt,ss_cold,ff_hot --samples 0 -j 2`` on the present extracted
+array, whose cells lack the tail resistors. The last row is the same bench
+before the change, on the same array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Pair capacitance, each side (fF)
+     - 2,044
+     - 2,288
+     - 1,813
+   * - Group nodes, each side (fF)
+     - 161.6 to 172.2
+     - 164.0 to 174.7
+     - 159.3 to 169.7
+   * - On-time (ns)
+     - 26.52
+     - 25.76
+     - 26.83
+   * - Gm T / C, 2 pF (dB)
+     - 16.73
+     - 16.47
+     - 17.07
+   * - Gain at the pair (dB)
+     - 14.13
+     - 12.81
+     - 15.40
+   * - Cell term (nV/rtHz)
+     - 49.6
+     - 50.2
+     - 48.3
+   * - Buffer term (nV/rtHz)
+     - 30.9
+     - 31.6
+     - 30.1
+   * - kT/C term (nV/rtHz)
+     - 5.9
+     - 5.9
+     - 6.0
+   * - Input-referred noise (nV/rtHz)
+     - 58.7
+     - 59.6
+     - 57.2
+   * - Before, through Gm T / C (nV/rtHz)
+     - 54.9
+     - 54.7
+     - 54.6
+
+The gain at the pair falls 2.6 dB short of Gm T / C at tt, 3.7 dB at
+ss_cold, where C is high and the gap long, and 1.7 dB at ff_hot. At tt the
+buffer term grows by 1.32, a little less than the 1.35 of the gain, because
+a white input weighs each window by the square of its weight. The cell term
+moves by 0.3% for the same reason. The figure misses the stretch figure
+of 50 nV/rtHz at every corner. The cell term is the largest, at 48.3 to
+50.2 nV/rtHz alone, and the buffer term of about 31 nV/rtHz must fall with
+it, so no cell change meets the figure by itself. The next lever is the
+follower's sampled noise into the ADC's 1 pF. On the schematic netlist,
+whose cells carry the tail resistors and whose nodes carry 43 fF without
+wiring, the bench reads 48.0 nV/rtHz at tt, with 36.0 from the cells, 31.2
+from the buffer and 6.1 from kT/C, and a gain at the pair of 14.05 dB
+against 15.06 dB of Gm T / C (``--corner tt --schematic``). The bench has driver figures
+at tt, ss and ff only, so at the sf and fs corners of ``make crossed`` its
+post script fails. The extra AC runs left the bench's cost at 30 to 35 CPU s
+a corner, before and after, when run by hand on one thread, most of it in
+reading the netlist.
 
 5 Array layout
 ==============

@@ -110,14 +110,26 @@ def test_taps_short_record_fails(run):
         post("taps").measure()
 
 
-def test_noise_combination_from_log(run):
+def test_noise_combination_from_log(run, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     density = 20e-9
-    lines = [f"group{group}_gm = {gm:.6e}\ngroup{group}_noise = {gm * density:.6e}"
+    lines = [f"group{group}_gm = {gm:.6e}\ngroup{group}_noise = {gm * density:.6e}\n"
+             f"group{group}_node_p_ff = 200\ngroup{group}_node_n_ff = 200"
              for group, gm in ((1, 36e-6), (2, 72e-6), (3, 108e-6))]
-    (run / "run.log").write_text("\n".join(lines) + "\nbuffer_gain = 1.0\nbuffer_noise_v = 0\n")
-    reset = 2 * 1.380649e-23 * 300.15 / 2e-12 / (19 * 36e-6**2 * (1 / 36e6) / 2 / 2e-12**2)
-    expected = math.sqrt(density**2 + reset) * 1e9
-    assert post("noise").measure()["input_noise_nv"] == pytest.approx(expected, rel=1e-6)
+    (run / "run.log").write_text("\n".join(lines) + "\npair_p_ff = 2000\npair_n_ff = 2000\n"
+                                 "buffer_gain = 0.5\nbuffer_noise_v = 5e-5\n")
+    # 1.225 ns of each window lost at tt and -20 C, nodes a tenth of the pair
+    on_time = 1 / 36e6 - 1.225e-9
+    noise_gain = (36e-6 / 2.2e-12) ** 2 * 13.17730932 * on_time / 2
+    reset = 2 * 1.380649e-23 * 253.15 / 2e-12 / noise_gain
+    buffer = 1e-4**2 / noise_gain
+    figures = post("noise").measure()
+    assert figures["cell_nv"] == pytest.approx(density * 1e9, rel=1e-6)
+    assert figures["ktc_nv"] == pytest.approx(math.sqrt(reset) * 1e9, rel=1e-6)
+    assert figures["buffer_nv"] == pytest.approx(math.sqrt(buffer) * 1e9, rel=1e-6)
+    assert figures["input_noise_nv"] == pytest.approx(math.sqrt(density**2 + reset + buffer) * 1e9, rel=1e-6)
+    assert figures["on_time_ns"] == pytest.approx(on_time * 1e9, rel=1e-9)
 
 
 def test_noise_missing_line_fails(run):
