@@ -39,7 +39,7 @@ vvp -n "$run/logic_reset_tb.vvp" > "$run/logic_reset_tb.log" 2>&1 \
 # Counts
 # ----------------------------------------------------------------------------
 # A bench that ends early prints no count, and the run fails here.
-grep -v '^- ' "$run/logic_tb.log" | grep -v '^failures = ' || true
+grep -v '^- \|^rhitap_model: ' "$run/logic_tb.log" | grep -v '^failures = ' || true
 grep -v '^reset_unknowns = \|\$finish called' "$run/logic_reset_tb.log" || true
 
 for pair in "failures:$run/logic_tb.log" "reset_unknowns:$run/logic_reset_tb.log"; do

@@ -502,11 +502,16 @@ least 100 ps from either of its edges, turns the dump gates on and opens the
 34 phase latches, so the phases move while every group node is tied to VREF.
 The real-number model has no pulses. It takes the gap as the time that the
 steer gates are off, loses every group current to VREF over it, and passes
-only a fitted fraction of each node's charge (the carry, -0.7%, -1.9% and 0
-for G1 to G3 by default) to the pair that the node joins next. The three are
-compared below at tt, from the rising CLK edge at the driver's pin
-(``signoff sim signoff/rhitap.toml driver --corner tt`` at -20 C and 85 C,
-and the model's default parameters).
+only the carry of each node's charge to the pair that the node joins next.
+The carry is the part of the node's last voltage still on it when its dump
+ends, read on the group nodes in the model bench's block runs. The model's
+defaults are 0.014%, -0.015% and -0.034% for G1 to G3 and a gap of 1.80 ns
+(``signoff sim signoff/rhitap.toml model --corner tt`` on the extracted
+array, with the bias block before its tail source resistors, because the
+drawn cells do not have them yet). The three are compared below at tt, from
+the rising CLK edge at the driver's pin (``signoff sim signoff/rhitap.toml
+driver --corner tt`` at -20 C and 85 C, and the model's default
+parameters).
 
 .. list-table::
    :header-rows: 1
@@ -529,8 +534,8 @@ and the model's default parameters).
      - 0.83 to 0.90
      - Group nodes returned to VREF
    * - Model's gap
-     - 0 to 1.53
-     - 1.53
+     - 0 to 1.80
+     - 1.80
      - Group currents and node charge lost, except the carry
 
 At tt the steer gates are off 0.21 ns or more before a dump gate turns on,

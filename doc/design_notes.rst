@@ -1123,3 +1123,90 @@ does not touch. The output figures are OpenSTA's report_checks to the
 outputs on that run's routed netlist and parasitics. The kit has no
 falling-edge flop with a set alone, so johnson[8] is a rising-edge dfstp_1
 behind an inverter on its clock, in the Yosys netlist and in the routed one.
+
+6.12 Node carry read on the group nodes
+---------------------------------------
+
+G1 and G2 leave their pairs through the same dump gates onto nodes of the
+same capacitance, yet the fit of section 6.10 gave G1 a carry of 9.9% and G2
+0.7%. To separate a circuit effect from the fit, the block runs of the model
+bench at tt were repeated with the group nodes and the dump gate lines saved.
+Each node was read where its dump ends (1.686 ns after the edge, when the
+first gate of the switch leaves its rail by 2%, as on the array_gap bench),
+after every edge at which its group leaves a pair, 40 edges each for G1 and
+G2 and 18 for G3. The reading was fitted against the node's voltage at the
+end of its window, the input of the new window and the input of the window
+that ended. The result is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Group
+     - Node left at the dump's end (%)
+     - Previous input on the node (mV/V)
+     - Carry of the fit in 6.10 (%)
+   * - G1
+     - +0.015
+     - +20.0
+     - 9.8
+   * - G2
+     - -0.010
+     - +39.6
+     - 0.64
+   * - G3
+     - -0.026
+     - +58.8
+     - 0 (not fitted)
+
+Every node returns to VREF within 0.03% of its last voltage, so the circuit
+has no carry on G1. What the nodes do hold is the input of the window that
+ended, in the ratio 1 to 2 to 3 of the groups' gm, because the cells still
+carry part of it when the gap ends. Without that term the same readings give
++0.34%, +1.66% and +2.56%. The pair that G1 leaves at its first position holds
+one window of G1 alone, so the old fit's node term was in proportion to the
+previous input and took the cells' memory of it as G1's carry. The same
+memory pulled the fitted node capacitance of G2 and G3 down to 159 and 137 fF.
+
+The fit now reads the carry on the group nodes at the end of the dump, with
+both inputs fitted beside it. The edges where G1 stays dumped must be among
+the rows, and the fit stops when the rows can't separate the carry from the
+previous input. The window fit takes the previous input as a term of its
+own, which the model leaves out, because it acts as a delay common to the
+three groups. The three node capacitances now come out at 171.7, 170.1 and
+171.0 fF, within the 161 to 172 fF of the extraction. The model bench also
+stops when the model does not print every fitted parameter back as given on
+its command line, and it writes the lines of the model's defaults to
+model_defaults.sv in its run folder.
+
+The figures of the model bench at tt are given below (``signoff sim
+signoff/rhitap.toml model --corner tt``). The bias block with the tail source
+resistors sets VBN for cells that have them, and the drawn array's cells do
+not yet, so with it the pairs fall to about 0.2 V and the bench stops at the
+window fit. These runs took the bias block before the resistors. The
+transistor figure is function_tt of the CI run of the README, section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Fit
+     - Model alias (dB)
+     - Transistors (dB)
+     - Agreement (dB)
+   * - Section 6.10, node term in the window fit
+     - 49.11
+     - 47.31
+     - 1.80
+   * - Section 6.10 with the carry set to 0
+     - 51.64
+     - 47.31
+     - 4.33
+   * - Carry read on the nodes
+     - 47.15
+     - 47.31
+     - 0.16
+
+The first two rows are the old fit applied to the same block runs. The
+model's defaults are the last row's fit, with a carry of 0.014%, -0.015% and
+-0.034% for G1 to G3.

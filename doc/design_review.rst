@@ -411,7 +411,9 @@ read 48.34 dB against the 47.48 dB of the transistors (function_tt) with the
 flop driver, so the goal model_agreement_db was 0.86 dB against 3. With the
 node capacitances set to 0 the model read 53.41 dB, which is the loss the
 finding foresaw. With the latch driver, in the CI run of the README,
-section 1, it reads 49.11 dB against 47.31 dB, 1.80 dB apart.
+section 1, it reads 49.11 dB against 47.31 dB, 1.80 dB apart. With the carry
+read on the group nodes (design notes, section 6.12) the same bench reads
+47.15 dB at tt, 0.16 dB from the transistors.
 
 S1. ``signoff sim signoff/rhitap.toml flow`` routes the sequencer through the
 stock OpenROAD flow on sky130hd at the slow and fast Liberty corners with a

@@ -3,6 +3,7 @@
 # characterise.py -- block runs, model parameters and the model's figures
 # ----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rhitap.model_fit import (GROUPS, PAIRS, cleared, destination, group_parameters,  # noqa: E402
-                              group_windows, read_pair, readout)
+from rhitap.model_fit import CAP, GROUPS, PAIRS, cleared, destination, fit_group, read_pair, readout  # noqa: E402
 from rhitap.post import report, run_folder, supply  # noqa: E402
 from rhitap.response import amplitudes, departure, sweep_tones  # noqa: E402
 from rhitap.spectrum import ratio_db, tone  # noqa: E402
@@ -41,6 +41,8 @@ PHASES = ([f"s{group}_{pair}" for group in GROUPS for pair in range(PAIRS)]
           + [f"cl{pair}" for pair in range(PAIRS)])
 SAVED = ([f"v(xarray.cap{pair}{side})" for pair in range(PAIRS) for side in "pn"]
          + [f"v(s{group}_{pair})" for group in GROUPS for pair in range(PAIRS)]
+         + [f"v(xarray.g{group}{side})" for group in GROUPS for side in "pn"]
+         + [f"v(d{group}{suffix})" for group in GROUPS for suffix in ("", "b")]
          + ["v(rdp)", "v(rdn)", "v(outp)", "v(outn)", "v(sample)", "v(inp)", "v(inn)"])
 
 # ----------------------------------------------------------------------------
@@ -217,6 +219,45 @@ def gate_timing(table, vdd):
     return np.array(opened), np.array(closed)
 
 
+def dump_end(table, vdd):
+    """Mean time after the edge at which a dump pulse ends.
+
+    A dump ends when the first gate of its switch leaves its rail by 2%, as on
+    the array_gap bench.
+    """
+    time = column(table, "time")
+    ends = []
+    for window in range(1, WINDOWS):
+        start = edge(LEAD + window)
+        for group in GROUPS:
+            if destination(window, group) is None:
+                continue
+            leave_n = crossing(time, column(table, f"v(d{group})"), 0.98 * vdd, start, start + PERIOD / 2,
+                               rising=False)
+            leave_p = crossing(time, column(table, f"v(d{group}b)"), 0.02 * vdd, start, start + PERIOD / 2,
+                               rising=True)
+            if leave_n is None or leave_p is None:
+                raise MeasurementError(f"the dump of G{group} does not end after window {window - 1}")
+            ends.append(min(leave_n, leave_p) - start)
+    return float(np.mean(ends))
+
+
+def node_rows(table, edges, means, ended):
+    """Rows of the node carry fit, one an edge at which a group leaves a pair."""
+    time = column(table, "time")
+    rows = {group: [] for group in GROUPS}
+    for window in range(1, WINDOWS):
+        instant = [edge(LEAD + window) + ended]
+        for group in GROUPS:
+            left = destination(window - 1, group)
+            if left is None:
+                continue
+            residue = sample(time, column(table, f"v(xarray.g{group}p)"), instant)[0] \
+                - sample(time, column(table, f"v(xarray.g{group}n)"), instant)[0]
+            rows[group].append((edges[window][left], residue, means[window][2], means[window - 1][2]))
+    return rows
+
+
 def run_samples(table, run, vdd):
     opened, closed = gate_timing(table, vdd)
     if opened.max() > GAP_SAMPLE - 0.05e-9 or closed.min() < INPUT_DELAY + EDGE + 0.1e-9:
@@ -239,6 +280,13 @@ def run_samples(table, run, vdd):
     means = np.array([[mean_input(table, start + closed.mean(), start + closed.mean() + span)
                        for span in (middle, late, PERIOD - gap)] for start in starts[:-1]])
 
+    # Group nodes at the end of the dump, which must end inside the gap
+    ended = dump_end(table, vdd)
+    if not opened.max() < ended < closed.min():
+        raise MeasurementError(f"the dumps end {ended * 1e9:.3f} ns after the edge, outside the gap of "
+                               f"{opened.max() * 1e9:.3f} to {closed.min() * 1e9:.3f} ns")
+    nodes = node_rows(table, edges, means, ended)
+
     # Reads that start inside the run and are sampled at a fall of SAMPLE inside it
     time = column(table, "time")
     falls = falling_edges(time, column(table, "v(sample)"), vdd / 2)
@@ -256,8 +304,8 @@ def run_samples(table, run, vdd):
         output = differential(table, "v(outp)", "v(outn)", instant)[0]
         reads.append((edges[window][pair], before, bus, output))
     return {"edges": edges, "bus": differential(table, "v(rdp)", "v(rdn)", boundaries),
-            "middles": middles, "lates": lates, "inputs": means, "reads": reads,
-            "gap": float(gap), "middle": float(middle), "late": float(late)}
+            "middles": middles, "lates": lates, "inputs": means, "reads": reads, "nodes": nodes,
+            "gap": float(gap), "middle": float(middle), "late": float(late), "dump_end": ended}
 
 
 # ----------------------------------------------------------------------------
@@ -275,17 +323,66 @@ def build_model(folder):
     return binary
 
 
+SHOWN = re.compile(r"rhitap_model:\s+(\w+)\s+(\S+)\s+(given|default)")
+AGREE = 1e-7            # relative, the model prints ten digits
+
+
+def plusargs(parameters):
+    return [f"+{key}={value:.9e}" for key, value in parameters.items()]
+
+
+def agree(value, fitted):
+    return abs(value - fitted) <= AGREE * abs(fitted)
+
+
+def check_taken(parameters, command, log):
+    """Every fitted parameter on the model's command line, and printed back by the model as given."""
+    passed, shown = {}, {}
+    for word in command:
+        if word.startswith("+") and "=" in word:
+            key, _, value = word[1:].partition("=")
+            passed[key] = value
+    for line in log.splitlines():
+        match = SHOWN.fullmatch(line.strip())
+        if match:
+            shown[match[1]] = (match[2], match[3])
+    problems = []
+    for key, fitted in parameters.items():
+        if key not in passed:
+            problems.append(f"{key} is not on the command line")
+            continue
+        try:
+            if not agree(float(passed[key]), fitted):
+                problems.append(f"{key} is passed as {passed[key]} for {fitted:.9e}")
+                continue
+        except ValueError:
+            problems.append(f"{key} is passed as {passed[key]}")
+            continue
+        if key not in shown:
+            problems.append(f"the model does not print {key}")
+            continue
+        value, state = shown[key]
+        try:
+            taken = float(value)
+        except ValueError:
+            taken = None
+        if state != "given" or taken is None or not agree(taken, fitted):
+            problems.append(f"the model uses {key} = {value} ({state}) for {fitted:.9e}")
+    if problems:
+        raise MeasurementError("the model did not take its fitted parameters: " + "; ".join(problems))
+
+
 def run_model(binary, folder, name, tones, parameters):
     """Records of the model's output, one a tone, at the falls of SAMPLE."""
     tone_file, output_file = folder / f"{name}_tones.txt", folder / f"{name}_samples.txt"
     tone_file.write_text("".join(f"{frequency:.9e} {AMPLITUDE:.6g} {count}\n" for frequency, count in tones))
     output_file.unlink(missing_ok=True)
-    plusargs = [f"+{key}={value:.9e}" for key, value in parameters.items()]
+    command = [str(binary), f"+tones={tone_file}", f"+out={output_file}", *plusargs(parameters)]
     with open(folder / f"{name}.log", "w") as log:
-        code = subprocess.call([str(binary), f"+tones={tone_file}", f"+out={output_file}", *plusargs],
-                               cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        code = subprocess.call(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
     if code != 0 or not output_file.is_file():
         raise MeasurementError(f"the model's {name} run failed (see {name}.log)")
+    check_taken(parameters, command, (folder / f"{name}.log").read_text(errors="replace"))
     rows = np.atleast_2d(np.loadtxt(output_file))
     if rows.shape[1] != 4 or not np.all(np.isfinite(rows)):
         raise MeasurementError(f"{output_file.name} is not a table of finite samples")
@@ -300,12 +397,41 @@ def model_parameters(runs):
     parameters = {}
     gap, middle, late = (float(np.mean([run[key] for run in runs])) for key in ("gap", "middle", "late"))
     for group in GROUPS:
-        fits, _ = group_windows(runs, group)
-        for key, value in group_parameters(fits, middle, late, PERIOD - gap).items():
+        values, _ = fit_group(runs, group, middle, late, PERIOD - gap)
+        for key, value in values.items():
             parameters[f"{key}_g{group}"] = value
     parameters.update(readout(runs))
     parameters["gap"] = gap
     return parameters
+
+
+# ----------------------------------------------------------------------------
+# Model defaults
+# ----------------------------------------------------------------------------
+def defaults(parameters, corner):
+    """Parameter lines of model/rhitap_model.sv holding a fit, to replace those in the file."""
+    def number(value):
+        return f"{value:.6g}"
+
+    def groups(key):
+        return "'{" + ", ".join(number(parameters[f"{key}_g{group}"]) for group in GROUPS) + "}"
+
+    def scalar(name, value, note=""):
+        line = f"    real {name:<11s} = {number(value)};"
+        return f"{line:<35s} // {note}" if note else line
+
+    return "\n".join([
+        f"    // Fit of the model bench at {corner}, written by model/characterise.py",
+        scalar("cap", CAP, "integration capacitor, a side"),
+        scalar("gap", parameters["gap"], "steer gates open, group currents to VREF"),
+        scalar("cbus", parameters["cbus"], "read bus and buffer input, a side"),
+        scalar("buffer_gain", parameters["buffer_gain"]),
+        f"    real gm          [1:GROUPS] = {groups('gm')};",
+        f"    real cnode       [1:GROUPS] = {groups('cnode')};",
+        f"    real gout        [1:GROUPS] = {groups('gout')};",
+        f"    real carry       [1:GROUPS] = {groups('carry')};",
+        f"    real switch_gain [1:GROUPS] = {groups('switch')};",
+    ]) + "\n"
 
 
 def measure():
@@ -314,6 +440,8 @@ def measure():
     simulate(folder)
     runs = [run_samples(read_table(folder / f"model_run{run}.txt"), run, vdd) for run in range(RUNS)]
     parameters = model_parameters(runs)
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    (folder / "model_defaults.sv").write_text(defaults(parameters, corner))
 
     binary = build_model(folder)
     passband, alias = run_model(binary, folder, "alias", [(0.5e6, ALIAS_SAMPLES), (11.5e6, ALIAS_SAMPLES)],

@@ -22,18 +22,21 @@ module rhitap_model (
     // ------------------------------------------------------------------------
     // Every voltage is differential. gm is the group's current into one side
     // per volt of half the differential input, so a steered group moves its
-    // pair by gm * integral(vin) / (C + cnode). The defaults are the model
-    // bench's fit at tt on the extracted array, and the plusargs
-    // (+gm_g1=43.9e-6 and so on) set them at time 0.
-    real cap         = 2.0e-12;   // integration capacitor, a side
-    real gap         = 1.80e-9;   // steer gates open, group currents to VREF
-    real cbus        = 83e-15;    // read bus and buffer input, a side
-    real buffer_gain = 0.978;
-    real gm          [1:GROUPS] = '{43.9e-6, 87.4e-6, 129.9e-6};
-    real cnode       [1:GROUPS] = '{172e-15, 159e-15, 137e-15};
-    real gout        [1:GROUPS] = '{18e-9, 43e-9, 67e-9};
-    real carry       [1:GROUPS] = '{0.099, 0.007, 0.0};
-    real switch_gain [1:GROUPS] = '{1.0021, 1.0022, 1.0022};
+    // pair by gm * integral(vin) / (C + cnode). The plusargs (+gm_g1=43.9e-6
+    // and so on) set the parameters at time 0. The defaults below are replaced
+    // with the lines that the model bench writes to model_defaults.sv in its
+    // run folder, after a bench run at tt.
+
+    // Fit of the model bench at tt, written by model/characterise.py
+    real cap         = 2e-12;       // integration capacitor, a side
+    real gap         = 1.79633e-09; // steer gates open, group currents to VREF
+    real cbus        = 8.62456e-14; // read bus and buffer input, a side
+    real buffer_gain = 0.977796;
+    real gm          [1:GROUPS] = '{4.38584e-05, 8.78574e-05, 0.00013196};
+    real cnode       [1:GROUPS] = '{1.71709e-13, 1.70062e-13, 1.71007e-13};
+    real gout        [1:GROUPS] = '{1.81799e-08, 4.37326e-08, 6.89862e-08};
+    real carry       [1:GROUPS] = '{0.000143794, -0.000146853, -0.000343824};
+    real switch_gain [1:GROUPS] = '{1.0021, 1.00214, 1.00212};
 
     function automatic real plusarg(input string name, input real value);
         real given;
@@ -42,6 +45,15 @@ module rhitap_model (
         return value;
     endfunction
 
+    function automatic void show(input string name, input real value);
+        if ($test$plusargs({name, "="}))
+            $display("rhitap_model: %s %.9e given", name, value);
+        else
+            $display("rhitap_model: %s %.9e default", name, value);
+    endfunction
+
+    // Every value in use is printed, so the model bench can check that each
+    // fitted one was taken from its plusarg.
     initial begin
         cap         = plusarg("cap", cap);
         gap         = plusarg("gap", gap);
@@ -53,6 +65,18 @@ module rhitap_model (
             gout[g]        = plusarg($sformatf("gout_g%0d", g), gout[g]);
             carry[g]       = plusarg($sformatf("carry_g%0d", g), carry[g]);
             switch_gain[g] = plusarg($sformatf("switch_g%0d", g), switch_gain[g]);
+        end
+
+        show("cap", cap);
+        show("gap", gap);
+        show("cbus", cbus);
+        show("buffer_gain", buffer_gain);
+        for (int g = 1; g <= GROUPS; g++) begin
+            show($sformatf("gm_g%0d", g), gm[g]);
+            show($sformatf("cnode_g%0d", g), cnode[g]);
+            show($sformatf("gout_g%0d", g), gout[g]);
+            show($sformatf("carry_g%0d", g), carry[g]);
+            show($sformatf("switch_g%0d", g), switch_gain[g]);
         end
     end
 

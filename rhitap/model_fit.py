@@ -11,6 +11,7 @@ WINDOWS = 18
 PAIRS = 6
 GROUPS = (1, 2, 3)
 CAP = 2e-12
+SEPARATION = 100    # largest condition number of the node rows, columns scaled
 
 
 # ----------------------------------------------------------------------------
@@ -53,7 +54,7 @@ def _solve(rows, targets, names):
     return dict(zip(names, solution)), float(np.sqrt(np.mean(residual ** 2)))
 
 
-def group_windows(runs, group):
+def group_windows(runs, group, carried=0.0):
     """Per-window transfer of a group, half-way through its window, just before it ends, and after.
 
     Each run holds `edges` and `bus` (pair and read-bus voltages in each gap,
@@ -62,9 +63,11 @@ def group_windows(runs, group):
     interval and just before its edge, windows by 6) and `inputs`, the mean
     differential input from the closing of the steer gate to each of those
     samples (windows by 3: middle, late, end). Each sample is fitted as
-    alpha * start + beta * input + offset + delta * node, where node is what
-    the group left on its node at its last edge, plus the coupling of a read
-    that begins (see below).
+    alpha * (start + carried * node) + beta * input + offset + memory * previous,
+    where node is what the group left on its node at its last edge, carried is
+    the share of it that reaches the pair (carry times cnode / C) and previous
+    is the mean input of the window before, plus the coupling of a read that
+    begins (see below).
     """
     moments = ("middle", "late", "end")
     rows, targets = {moment: [] for moment in moments}, {moment: [] for moment in moments}
@@ -76,18 +79,26 @@ def group_windows(runs, group):
                 continue
             left = destination(window - 1, group) if window > 0 else None
             node = edges[window][left] if left is not None else 0.0
+            previous = run["inputs"][window - 1][2] if window > 0 else 0.0
             starts = window > 0 and read_pair(window) != read_pair(window - 1)
             read = (edges[window][read_pair(window)], bus[window]) if starts else (0.0, 0.0)
             samples = (run["middles"][window][pair], run["lates"][window][pair], edges[window + 1][pair])
             for moment, mean, value in zip(moments, run["inputs"][window], samples):
-                rows[moment].append([edges[window][pair], mean, 1.0, node, *read])
+                rows[moment].append([edges[window][pair] + carried * node, mean, 1.0, previous, *read])
                 targets[moment].append(value)
 
+    # The cells still carry part of the last window's input when the gap
+    # ends, in proportion to their gm, so every group takes a small share of
+    # it. That share is fitted and left out of the model, because it acts as
+    # a delay common to the three groups. It must not be fitted as carry: the
+    # pair that G1 leaves at its first position holds one window of G1 alone,
+    # in proportion to that same input.
+    #
     # A read that begins couples into the G3 lines beside the read bus, which
     # scales every output sample alike. It is fitted so that it biases
     # nothing, and left out of the model. G3 joins from a node dumped for two
     # windows and carries nothing, and only G3 is steered while a read begins.
-    names = ("alpha", "beta", "offset", "delta", "read", "bus")
+    names = ("alpha", "beta", "offset", "memory", "read", "bus")
     fits, residuals = {}, []
     for moment in moments:
         used = [index for index in range(len(names)) if any(row[index] for row in rows[moment])]
@@ -99,7 +110,7 @@ def group_windows(runs, group):
 
 
 def group_parameters(fits, middle, late, active, cap=CAP):
-    """Transconductance, node capacitance, output conductance, node carry and switch gain of a group.
+    """Transconductance, node capacitance, output conductance and switch gain of a group.
 
     middle and late are the times of those samples after the steer gate
     closed, and active is the steered time of a window. The node shares the
@@ -126,9 +137,60 @@ def group_parameters(fits, middle, late, active, cap=CAP):
         "gm": fits["end"]["beta"] / (switch * share),
         "cnode": cnode,
         "gout": gout,
-        "carry": fits["end"]["delta"] / (alpha["end"] * cnode / cap) if cnode > 0 else 0.0,
         "switch": switch,
     }
+
+
+# ----------------------------------------------------------------------------
+# Node carry
+# ----------------------------------------------------------------------------
+def node_carry(runs, group):
+    """Share of a group node's last voltage still on it at the end of the dump that follows.
+
+    Each run holds `nodes`, a dict by group of rows, one an edge at which the
+    group leaves a pair: the pair's voltage in the gap (what the node held),
+    the node's voltage at the end of the dump, and the mean input of the
+    window that starts and of the one that ended. The cell currents through
+    the dump gate hold the node off VREF with both inputs, so they are fitted
+    beside the carry.
+    """
+    rows, targets = [], []
+    for run in runs:
+        if group not in run.get("nodes", {}):
+            raise MeasurementError(f"a run holds no G{group} node rows")
+        for last, residue, current, previous in run["nodes"][group]:
+            rows.append([last, current, previous, 1.0])
+            targets.append(residue)
+    names = ("carry", "current", "previous", "offset")
+    fit, residual = _solve(rows, targets, names)
+
+    # G1 leaving its first pair holds one window of G1 alone, in proportion to
+    # the previous input, so the edges where it stays dumped must be among the
+    # rows for the two to separate.
+    scaled = np.asarray(rows, dtype=float)
+    scaled = scaled / np.linalg.norm(scaled, axis=0)
+    if np.linalg.cond(scaled) > SEPARATION:
+        raise MeasurementError(f"the G{group} node rows do not separate the carry from the previous input")
+    if not abs(fit["carry"]) < 0.5:
+        raise MeasurementError(f"G{group} node carry {fit['carry']:.6g} is not a dumped node's")
+    return fit["carry"], residual
+
+
+def fit_group(runs, group, middle, late, active, cap=CAP):
+    """Every model parameter of a group, the carry from its node and the rest from its pairs."""
+    carry, _ = node_carry(runs, group)
+    carried, passes = 0.0, 0
+    while True:
+        fits, residual = group_windows(runs, group, carried)
+        parameters = group_parameters(fits, middle, late, active, cap)
+        share = carry * parameters["cnode"] / cap
+        passes += 1
+        if abs(share - carried) < 1e-9:
+            break
+        if passes == 10:
+            raise MeasurementError(f"the G{group} fit does not settle with a node carry of {carry:.6g}")
+        carried = share
+    return {**parameters, "carry": carry}, residual
 
 
 # ----------------------------------------------------------------------------

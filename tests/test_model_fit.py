@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from rhitap.model_fit import CAP, cleared, destination, group_parameters, group_windows, read_pair, readout
+from rhitap.model_fit import (CAP, cleared, destination, fit_group, group_parameters, group_windows, node_carry,
+                              read_pair, readout)
 from rhitap.waveform import MeasurementError
 
 ACTIVE = 26.3e-9
@@ -17,29 +18,44 @@ KNOWN = {1: {"gm": 45e-6, "cnode": 150e-15, "gout": 40e-9, "carry": 0.03, "switc
          3: {"gm": 137e-6, "cnode": 160e-15, "gout": 120e-9, "carry": -0.01, "switch": 0.999}}
 COUPLING = -0.0025
 
+# The cells' share of the last window's input, in pair volts per input volt
+# for each uA/V of gm, as the block runs at tt show it. The node at the end of
+# its dump holds both inputs through the dump gate, in mV per V for each uA/V.
+MEMORY = 1.5e-4
+CURRENT = -0.03e-3
+PREVIOUS = 0.45e-3
 
-def schedule_run(known, seed, windows=36, sign=1.0):
+
+def schedule_run(known, seed, windows=36, sign=1.0, memory=MEMORY):
     """Pair voltages of the window equations of the model, in each gap, half-way and late.
 
-    A read that begins moves the G3 pair by COUPLING times the step on the bus.
+    A read that begins moves the G3 pair by COUPLING times the step on the bus,
+    and every steered pair starts with the cells' memory of the last input.
     """
     rng = np.random.default_rng(seed)
     inputs = 0.05 * rng.choice([-1.0, 0.0, 1.0], windows)
     pairs, bus = np.zeros(6), 0.0
     edges, buses, middles, lates = [pairs.copy()], [bus], [], []
+    nodes = {group: [] for group in known}
     for window in range(windows):
         half, late = pairs.copy(), pairs.copy()
         starts = window > 0 and read_pair(window) != read_pair(window - 1)
         step = pairs[read_pair(window)] - bus if starts else 0.0
+        previous = inputs[window - 1] if window > 0 else 0.0
         for group, values in known.items():
+            left = destination(window - 1, group) if window > 0 else None
+            node = edges[window][left] if left is not None else 0.0
+            gm = values["gm"] * 1e6
+            if left is not None:
+                residue = values["carry"] * node + gm * (CURRENT * inputs[window] + PREVIOUS * previous) + 1e-4
+                nodes[group].append((node, residue, inputs[window], previous))
             pair = destination(window, group)
             if pair is None:
                 continue
-            left = destination(window - 1, group) if window > 0 else None
-            node = edges[window][left] if left is not None else 0.0
             total = CAP + values["cnode"]
             start = (CAP * pairs[pair] + values["cnode"] * values["carry"] * node) / total
             start += COUPLING * step if group == 3 else 0.0
+            start += memory * gm * previous
             rest = sign * values["gm"] * inputs[window] / values["gout"]
             decay = lambda time: math.exp(-values["gout"] * time / total)  # noqa: E731
             half[pair] = rest + (start - rest) * decay(MIDDLE)
@@ -55,12 +71,11 @@ def schedule_run(known, seed, windows=36, sign=1.0):
         middles.append(half)
         lates.append(late)
     return {"edges": np.array(edges), "bus": np.array(buses), "middles": np.array(middles),
-            "lates": np.array(lates), "inputs": np.column_stack([inputs] * 3)}
+            "lates": np.array(lates), "inputs": np.column_stack([inputs] * 3), "nodes": nodes}
 
 
 def fitted(runs, group):
-    fits, residual = group_windows(runs, group)
-    return group_parameters(fits, MIDDLE, LATE, ACTIVE), residual
+    return fit_group(runs, group, MIDDLE, LATE, ACTIVE)
 
 
 # ----------------------------------------------------------------------------
@@ -88,8 +103,40 @@ def test_known_parameters_are_recovered(group):
     for key in ("gm", "cnode", "gout"):
         assert parameters[key] == pytest.approx(KNOWN[group][key], rel=1e-3)
     assert parameters["switch"] == pytest.approx(KNOWN[group]["switch"], abs=1e-6)
-    carried = KNOWN[group]["carry"] if group != 3 else 0.0
-    assert parameters["carry"] == pytest.approx(carried, abs=1e-4)
+    assert parameters["carry"] == pytest.approx(KNOWN[group]["carry"], abs=1e-4)
+
+
+# The pair that G1 leaves at its first position holds G1's window of the
+# previous input alone, so a fit of carry from the pairs takes the cells'
+# memory of that input as G1's carry.
+def test_memory_of_the_last_input_is_not_carry():
+    dumped = {group: {**values, "carry": 0.0} for group, values in KNOWN.items()}
+    runs = [schedule_run(dumped, seed) for seed in (1, 2)]
+    for group in (1, 2):
+        parameters, residual = fitted(runs, group)
+        assert residual < 1e-9
+        assert parameters["carry"] == pytest.approx(0.0, abs=1e-4)
+        assert parameters["gm"] == pytest.approx(KNOWN[group]["gm"], rel=1e-3)
+        assert parameters["cnode"] == pytest.approx(KNOWN[group]["cnode"], rel=1e-3)
+
+
+def test_node_carry_needs_the_dumped_edges():
+    runs = [schedule_run(KNOWN, seed) for seed in (1, 2)]
+    for run in runs:
+        run["nodes"][1] = [row for window, row in enumerate(run["nodes"][1]) if window % 2 == 0]
+    with pytest.raises(MeasurementError):
+        node_carry(runs, 1)
+
+
+def test_missing_or_broken_node_rows_fail():
+    runs = [schedule_run(KNOWN, seed) for seed in (1, 2)]
+    with pytest.raises(MeasurementError):
+        node_carry([{**run, "nodes": {**run["nodes"], 2: run["nodes"][2][:2]}} for run in runs], 2)
+    runs[0]["nodes"][3][5] = (0.1, float("nan"), 0.05, 0.0)
+    with pytest.raises(MeasurementError):
+        node_carry(runs, 3)
+    with pytest.raises(MeasurementError):
+        node_carry([{key: value for key, value in run.items() if key != "nodes"} for run in runs], 1)
 
 
 def test_swapped_input_gives_a_negative_transconductance():
