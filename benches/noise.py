@@ -23,10 +23,14 @@ NOMINAL_CAPACITANCE = 2e-12
 # alias deck's rate (design notes, section 3.14). The charge that the cells deliver from the opening of a steer gate
 # to the opening of its dump gate is lost, which is the driver bench's
 # bbm_start_ns plus gap_ns in ns at -20 and 85 C (design notes, section 3.11).
+# The sf and fs pairs come from the driver bench at 1.62 V on the crossed
+# corners sf_cold, sf_hot, fs_cold and fs_hot.
 LOST_NS = {
     "tt": (0.397 + 0.828, 0.426 + 0.863),
     "ss": (0.575 + 1.444, 0.602 + 1.362),
     "ff": (0.297 + 0.551, 0.323 + 0.627),
+    "sf": (0.492 + 1.463, 0.499 + 1.272),
+    "fs": (0.485 + 1.103, 0.513 + 1.058),
 }
 
 NAMES = ([f"group{group}_{part}" for group in (1, 2, 3) for part in ("gm", "noise")]

@@ -1088,9 +1088,9 @@ follower's sampled noise into the ADC's 1 pF. On the schematic netlist,
 whose cells carry the tail resistors and whose nodes carry 43 fF without
 wiring, the bench reads 48.0 nV/rtHz at tt, with 36.0 from the cells, 31.2
 from the buffer and 6.1 from kT/C, and a gain at the pair of 14.05 dB
-against 15.06 dB of Gm T / C (``--corner tt --schematic``). The bench has driver figures
-at tt, ss and ff only, so at the sf and fs corners of ``make crossed`` its
-post script fails. The extra AC runs left the bench's cost at 30 to 35 CPU s
+against 15.06 dB of Gm T / C (``--corner tt --schematic``). The sf and fs figures of the
+driver come from its bench at the crossed corners (``signoff sim
+benches/crossed.toml driver --corner sf_cold,fs_cold,sf_hot,fs_hot``). The extra AC runs left the bench's cost at 30 to 35 CPU s
 a corner, before and after, when run by hand on one thread, most of it in
 reading the netlist.
 
