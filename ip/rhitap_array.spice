@@ -183,19 +183,21 @@ XCL5N  CAP5N  VREF    CL5  CL5B  VREF  rhitap_switch
 * ----------------------------------------------------------------------------
 * Integration capacitors
 * ----------------------------------------------------------------------------
-* 31.47 um square is 2.00 pF with the kit's 0.15 um edge growth. Top plate on
-* the signal, bottom plate (met3) on VSS.
-XC0P   CAP0P  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC0N   CAP0N  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC1P   CAP1P  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC1N   CAP1N  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC2P   CAP2P  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC2N   CAP2N  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC3P   CAP3P  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC3N   CAP3N  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC4P   CAP4P  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC4N   CAP4N  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC5P   CAP5P  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
-XC5N   CAP5N  VSS   sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47
+* 33.00 um square is 2.20 pF with the kit's 0.15 um edge growth, the same
+* side as CAP_SIDE in the layout script. Top plate on the signal, bottom plate
+* (met3) on VSS.
+.param cap_side = 33.00
+XC0P   CAP0P  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC0N   CAP0N  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC1P   CAP1P  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC1N   CAP1N  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC2P   CAP2P  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC2N   CAP2N  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC3P   CAP3P  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC3N   CAP3N  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC4P   CAP4P  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC4N   CAP4N  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC5P   CAP5P  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
+XC5N   CAP5N  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
 
 .ends rhitap_array

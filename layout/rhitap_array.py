@@ -280,43 +280,52 @@ def res_high_po(cell, x, y, width, length):
 # Array dimensions
 # ----------------------------------------------------------------------------
 RES_W       = 1.0      # res_high_po width of a cell, um
-RES_L       = 162.0    # res_high_po length of a cell, two pieces in series
+RES_L       = 162.0    # degeneration resistor, two pieces in series
+TAIL_RES_L  = 61.0     # tail source resistor, two pieces in series
 BIAS_RES_L  = 260.0    # cascode-gate resistor, two pieces in series
-CAP_SIDE    = 31.47    # cap_mim_m3_1 side, 2.00 pF
+CAP_SIDE    = 33.00    # cap_mim_m3_1 side, about 2.2 pF, cap_side of the schematic
 CELL_W      = 18.0     # gm cell pitch
-RES_TOP     = 116.5    # top of the resistor bodies, just under the channel
+RES_TOP     = 100.0    # top of the resistor bodies, level with the devices
 PIECE       = RES_L / 2
 RES_Y       = RES_TOP - PIECE
+TAIL_PIECE  = TAIL_RES_L / 2
+TAIL_RES_Y  = 5.6      # bottom of the tail resistor bodies
 TAIL_DRAIN  = 5.0      # tail drain bars, in device coordinates
 
-# The devices of a cell sit LIFT above its resistor heads, so that the outputs
-# come close to the channel. Bus heights are given from the device origin.
+# The devices of a cell sit LIFT above its origin. Bus heights are given from
+# the device origin.
 LIFT = 36.0
 
-# Horizontal met3 buses of the gm row
+# Horizontal met3 buses of a gm row
 ROW_BUS = {"VSS": 1.0 - LIFT, "VBN": 3.585, "INN": 49.9, "INP": 50.82, "VCAS": 54.42,
-           "VBPC": 55.28, "VBP": 60.18, "VDD": 65.5, "VSS_TOP": 78.45}
+           "VBPC": 55.28, "VBP": 60.18, "VDD": 65.5}
+
+# Output via stack, between the VBPC and VBP buses
+OUT_VIA = 57.6
 
 
-# A padded cell also holds one set of idle output devices for G1 or G2
-def gm_unit(name, padded):
-    unit = gdstk.Cell(name)
-    cell = gdstk.Cell(name + "_devices")
+def gm_unit():
+    unit = gdstk.Cell("rhitap_gm_unit")
+    cell = gdstk.Cell("rhitap_gm_unit_devices")
     unit.add(gdstk.Reference(cell, (0, LIFT)))
     left, right = 1.5, CELL_W - 1.5
 
-    # Degeneration resistor, two pieces joined at the top
+    # Degeneration resistor, two pieces joined at the top in met2, clear of
+    # the VDD strap of the loads
     top_a, bottom_a = res_high_po(unit, left, RES_Y, RES_W, PIECE)
     top_b, bottom_b = res_high_po(unit, right, RES_Y, RES_W, PIECE)
-    wire(unit, MET1, left, top_a, right, top_b, 1.0)
+    joint = RES_TOP + 0.5
+    for x in (left, right):
+        via(unit, x, joint, 1, 2)
+    wire(unit, MET2, left, joint, right, joint, 0.3)
 
     # Tail sources
     tail = mos("nfet_01v8", 7.2, 4, 9)
     m5 = Placed(cell, tail, 8.0, 4.0, "R90")
     m6 = Placed(cell, tail, 10.0, 4.0, "R90MY")
     tap(cell, 8.855, 4.3, 9.145, 42.6, PSDM)
-    rect(cell, MET1, 8.32, ROW_BUS["VSS"], 9.68, 42.75)
-    via(cell, 9.0, ROW_BUS["VSS"], 1, 3)
+    wire(unit, MET1, 9.0, ROW_BUS["VSS"] + LIFT, 9.0, 4.6 + LIFT, 0.29)
+    via(unit, 9.0, ROW_BUS["VSS"] + LIFT, 1, 3)
     for gate in (m5.gate, m6.gate):
         via(cell, gate[0], gate[1], 1, 3)
 
@@ -324,6 +333,25 @@ def gm_unit(name, padded):
     for head_x, head_y, x in ((left, bottom_a, m5.drain[0][0]), (right, bottom_b, m6.drain[0][0])):
         wire(unit, MET1, head_x, head_y, x, head_y, 0.3)
         wire(unit, MET1, x, head_y, x, TAIL_DRAIN + LIFT, 0.3)
+
+    # Tail resistors under the tail sources, each two pieces joined at the
+    # top. The source hop crosses the source-node wire, so it runs in met2.
+    for near, far, source in ((5.5, 3.5, m5.source[0][0]), (12.5, 14.5, m6.source[0][0])):
+        top_near, bottom_near = res_high_po(unit, near, TAIL_RES_Y, RES_W, TAIL_PIECE)
+        top_far, bottom_far = res_high_po(unit, far, TAIL_RES_Y, RES_W, TAIL_PIECE)
+        wire(unit, MET1, near, top_near, far, top_far, 1.0)
+        # One implant window over both pieces and the degeneration piece
+        # beside them, because separate windows would sit under 0.84 um apart.
+        low, high = min(near, far) - 2.7, max(near, far) + 2.7
+        for layer in (RPM, PSDM):
+            rect(unit, layer, max(low, 0.8), TAIL_RES_Y - RES_HEAD - 0.2, min(high, CELL_W - 0.8),
+                 TAIL_RES_Y + TAIL_PIECE + RES_HEAD + 0.2)
+        wire(unit, MET1, far, bottom_far, far, ROW_BUS["VSS"] + LIFT, 0.4)
+        via(unit, far, ROW_BUS["VSS"] + LIFT, 1, 3)
+        via(unit, near, bottom_near, 1, 2)
+        wire(unit, MET2, near, bottom_near, source, bottom_near, 0.3)
+        wire(unit, MET2, source, bottom_near, source, LIFT + 4.6, 0.3)
+        via(unit, source, LIFT + 4.6, 1, 2)
 
     # Input pair
     pair = mos("nfet_01v8_lvt", 11, 1, 2)
@@ -361,68 +389,77 @@ def gm_unit(name, padded):
     tap(cell, 3.6, 65.6, 14.4, 65.89, NSDM)
     rect(cell, MET1, 3.53, 64.82, 14.47, 65.89)
     via(cell, 9.0, ROW_BUS["VDD"], 1, 3)
-    well_top = 66.4
+    rect(cell, NWELL, 3.2, 55.42, 14.8, 66.4)
 
-    # Outputs, OUTN left and OUTP right
+    # Outputs, OUTN left and OUTP right, up to met4
     for x in (6.8, 11.2):
         via(cell, x, 54.85, 1, 2)
-
-    if padded:
-        well_top = 72.0
-        idle_p = mos("pfet_01v8", 3, 0.5, 1)
-        idle_n = mos("nfet_01v8_lvt", 4.5, 0.5, 2)
-        for orient, x, riser, side in (("R0", 5.9, 4.0, -1), ("MY", 12.1, 14.0, 1)):
-            p = Placed(cell, idle_p, x, 68.0, orient)
-            n = Placed(cell, idle_n, x, 74.0, orient)
-            gate_x = p.gate[0]
-            rect(cell, MET1, gate_x - 0.15, 65.6, gate_x + 0.15, p.gate[1] + 0.15)
-            source_x = (p.source[0][0] + p.source[1][0]) / 2
-            rect(cell, MET1, source_x - 0.115, 65.6, source_x + 0.115, p.source[0][1])
-            stub = 9.0 + side * 0.8
-            wire(cell, MET1, stub, n.source[0][1], stub, 78.45, 0.3)
-            wire(cell, MET1, stub, n.source[0][1], n.gate[0], n.source[0][1], 0.3)
-            wire(cell, MET1, n.gate[0], n.source[0][1], n.gate[0], n.gate[1], 0.3)
-            for drain in (p.drain, n.drain):
-                wire(cell, MET1, drain[0][0], drain[0][1], riser, drain[0][1], 0.3)
-                via(cell, riser, drain[0][1], 1, 2)
-            wire(cell, MET2, riser, 62.5, riser, n.drain[0][1], 0.3)
-        tap(cell, 4.1, 78.3, 13.9, 78.59, PSDM)
-        via(cell, 9.0, ROW_BUS["VSS_TOP"], 1, 3)
-
-    rect(cell, NWELL, 3.2, 55.42, 14.8, well_top)
+        wire(cell, MET2, x, 54.85, x, OUT_VIA, 0.3)
+        via(cell, x, OUT_VIA, 2, 4)
     return unit
 
 
 # ----------------------------------------------------------------------------
-# Row of gm cells
+# Idle output devices
 # ----------------------------------------------------------------------------
-# Slots 0 and 13 hold dummy resistors, 1 to 12 the cells, 14 the cascode bias.
-ORDER = [("XG3A", 3), ("XG3B", 3), ("XG3C", 3), ("XG2A", 2), ("XG2B", 2), ("XG1A", 1),
-         ("XG1B", 1), ("XG2C", 2), ("XG2D", 2), ("XG3D", 3), ("XG3E", 3), ("XG3F", 3)]
-# Group that the idle output devices of each G3 cell pad, by slot
-PADDING = {1: 1, 2: 1, 3: 2, 10: 2, 11: 1, 12: 1}
-# Bottom to top. The lower VREF line guards the lowest group line, so every
-# group line has two neighbours at the same pitch.
-CHANNEL = ["VREF_GUARD", "G2P", "G2N", "G1P", "G1N", "G3P", "G3N", "RDP", "RDN", "VREF"]
-CHANNEL_PITCH = 3.0
-CHANNEL_Y = RES_TOP + 5.0
-ROW_END = 15 * CELL_W
-BAND_END = 6 * 42.0 + 3 * 8.4
+# One set pads G1 or G2 with the output devices of a cell, switched off. It
+# is drawn `shift` below its place in the first drawing, where it sat above
+# the loads of a G3 cell. Its riser leaves at via_y and steps `jog` outwards.
+def idle_set(cell, shift, via_y, jog):
+    idle_p = mos("pfet_01v8", 3, 0.5, 1)
+    idle_n = mos("nfet_01v8_lvt", 4.5, 0.5, 2)
+    tap(cell, 3.6, 65.6 + shift, 14.4, 65.89 + shift, NSDM)
+    rect(cell, NWELL, 3.2, 65.0 + shift, 14.8, 72.0 + shift)
+    via(cell, 9.0, 65.745 + shift, 1, 2)
+    wire(cell, MET2, 9.0, 65.745 + shift, 9.0, ROW_BUS["VDD"], 0.3)
+    via(cell, 9.0, ROW_BUS["VDD"], 2, 3)
+    tap(cell, 4.1, 78.3 + shift, 13.9, 78.59 + shift, PSDM)
+    via(cell, 7.0, 78.445 + shift, 1, 2)
+    wire(cell, MET2, 7.0, 78.445 + shift, 7.0, ROW_BUS["VSS"], 0.3)
+    via(cell, 7.0, ROW_BUS["VSS"], 2, 3)
+    risers = []
+    for orient, x, riser, side in (("R0", 5.9, 4.0, -1), ("MY", 12.1, 14.0, 1)):
+        p = Placed(cell, idle_p, x, 68.0 + shift, orient)
+        n = Placed(cell, idle_n, x, 74.0 + shift, orient)
+        gate_x = p.gate[0]
+        rect(cell, MET1, gate_x - 0.15, 65.6 + shift, gate_x + 0.15, p.gate[1] + 0.15)
+        source_x = (p.source[0][0] + p.source[1][0]) / 2
+        rect(cell, MET1, source_x - 0.115, 65.6 + shift, source_x + 0.115, p.source[0][1])
+        stub = 9.0 + side * 0.8
+        wire(cell, MET1, stub, n.source[0][1], stub, 78.45 + shift, 0.3)
+        wire(cell, MET1, stub, n.source[0][1], n.gate[0], n.source[0][1], 0.3)
+        wire(cell, MET1, n.gate[0], n.source[0][1], n.gate[0], n.gate[1], 0.3)
+        for drain in (p.drain, n.drain):
+            wire(cell, MET1, drain[0][0], drain[0][1], riser, drain[0][1], 0.3)
+            via(cell, riser, drain[0][1], 1, 2)
+        wire(cell, MET2, riser, p.drain[0][1], riser, n.drain[0][1], 0.3)
+        via(cell, riser, via_y, 2, 3)
+        top_x = riser + side * jog
+        wire(cell, MET3, riser, via_y, top_x, via_y, 0.5)
+        via(cell, top_x, via_y, 3, 4)
+        risers.append(top_x)
+    return risers
 
 
-def channel_y(net):
-    return CHANNEL_Y + CHANNEL.index(net) * CHANNEL_PITCH
-
-
-
-def dummy_unit():
-    cell = gdstk.Cell("rhitap_dummy_unit")
+def dummy_unit(name, sets):
+    unit = gdstk.Cell(name)
+    cell = gdstk.Cell(name + "_devices")
+    unit.add(gdstk.Reference(cell, (0, LIFT)))
     for x in (1.5, CELL_W - 1.5):
-        top, bottom = res_high_po(cell, x, RES_Y, RES_W, PIECE)
-        wire(cell, MET1, x, bottom, x, ROW_BUS["VSS"] + LIFT, 0.4)
-        via(cell, x, ROW_BUS["VSS"] + LIFT, 1, 3)
-    wire(cell, MET1, 1.5, top, CELL_W - 1.5, top, 1.0)
-    return cell
+        top, bottom = res_high_po(unit, x, RES_Y, RES_W, PIECE)
+        wire(unit, MET1, x, bottom, x, ROW_BUS["VSS"] + LIFT, 0.4)
+        via(unit, x, ROW_BUS["VSS"] + LIFT, 1, 3)
+    # Joined at the very top of the heads, above the idle devices
+    wire(unit, MET1, 1.5, RES_TOP + 1.7, CELL_W - 1.5, RES_TOP + 1.7, 0.4)
+    risers = []
+    for shift, via_y, jog in sets:
+        risers.append((idle_set(cell, shift, via_y, jog), via_y + LIFT))
+    return unit, risers
+
+
+# Upper set, and a lower set whose risers step out past the upper one
+IDLE_UPPER = (-14.0, 62.7, 0.0)
+IDLE_LOWER = (-29.5, 46.0, 1.2)
 
 
 def bias_unit():
@@ -438,8 +475,8 @@ def bias_unit():
 
     # Top of the left piece to VREF, right piece to VCAS
     via(unit, left, top_a, 1, 2)
-    wire(unit, MET2, left, top_a, left, channel_y("VREF_GUARD"), 0.3)
-    via(unit, left, channel_y("VREF_GUARD"), 2, 3)
+    wire(unit, MET2, left, top_a, left, trunk_y("VREF_LOW"), 0.3)
+    via(unit, left, trunk_y("VREF_LOW"), 2, 3)
     via(unit, right, top_b, 1, 2)
     wire(unit, MET2, right, top_b, right, ROW_BUS["VCAS"] + LIFT, 0.3)
     via(unit, right, ROW_BUS["VCAS"] + LIFT, 2, 3)
@@ -458,72 +495,159 @@ def bias_unit():
     return unit
 
 
-def gm_row(top):
-    plain = gm_unit("rhitap_gm_unit", False)
-    padded = gm_unit("rhitap_gm_unit_padded", True)
-    dummy = dummy_unit()
-    for slot in (0, 13):
-        top.add(gdstk.Reference(dummy, (slot * CELL_W, 0)))
-    top.add(gdstk.Reference(bias_unit(), (14 * CELL_W, 0)))
+# ----------------------------------------------------------------------------
+# Two gm rows and the group trunk
+# ----------------------------------------------------------------------------
+# Columns 0 to 5 of each row, so every group has its centroid at the middle.
+LOWER_ORDER = [3, 2, 3, 1, 2, 3]
+UPPER_ORDER = [3, 2, 1, 3, 2, 3]
+# Slot 0 is a dummy, 1 to 6 the cells, 7 and 8 dummies with idle output sets
+# (slot 7 one for G1 above one for G2, slot 8 one for G1). The bias unit is
+# left of the lower row.
+IDLE_SLOTS = {7: (1, 2), 8: (1,)}
+ROW_SLOTS = 9
+ROW_END = ROW_SLOTS * CELL_W
 
-    for index, (name, group) in enumerate(ORDER):
-        slot = index + 1
-        x0 = slot * CELL_W
-        top.add(gdstk.Reference(padded if slot in PADDING else plain, (x0, 0)))
-        risers = [(6.8, f"G{group}N"), (11.2, f"G{group}P")]
-        if slot in PADDING:
-            risers += [(4.0, f"G{PADDING[slot]}N"), (14.0, f"G{PADDING[slot]}P")]
-        # The risers cross the channel in met4, clear of the switch lines in
-        # met2. A group line higher in the channel gets longer risers and
-        # shorter switch lines, and in this order of lines the two balance
-        # within 1 fF.
-        # The idle-device risers start 62.5 um above the device origin, which
-        # trims their load to that of a cell output within about 1 fF.
-        for x, net in risers:
-            start = LIFT + (54.85 if x in (6.8, 11.2) else 62.5)
-            wire(top, MET2, x0 + x, start, x0 + x, CHANNEL_Y - 1.5, 0.3)
-            via(top, x0 + x, CHANNEL_Y - 1.5, 2, 4)
-            wire(top, MET4, x0 + x, CHANNEL_Y - 1.5, x0 + x, channel_y(net), 0.5)
-            via(top, x0 + x, channel_y(net), 3, 4)
+# The trunk runs between the rows, whose outputs face it. Each N line has
+# the neighbours of its P line, and the P and N risers of a group cross the
+# same lines, because every group has as many outputs in each row.
+TRUNK = ["VREF_LOW", "G1P", "G2P", "G3P", "G3N", "G2N", "G1N", "VREF_HIGH"]
+TRUNK_PITCH = 2.2
+TRUNK_Y = 104.0
+TRUNK_LEFT = CELL_W + 4.9
+UPPER_Y = 2 * (TRUNK_Y + (len(TRUNK) - 1) * TRUNK_PITCH / 2)
 
+# Bus joiners left of the rows, nested from the trunk outwards
+JOINERS = ["VDD", "VBP", "VBPC", "VCAS", "INP", "INN", "VBN"]
+JOINER_X0 = -CELL_W - 1.0
+JOINER_PITCH = 1.0
+VSS_STRAP = (-29.0, -27.5)
+
+
+def trunk_y(net):
+    return TRUNK_Y + TRUNK.index(net) * TRUNK_PITCH
+
+
+def riser(top, x, y, node):
+    wire(top, MET4, x, y, x, trunk_y(node), 0.4)
+    via(top, x, trunk_y(node), 3, 4)
+
+
+def gm_rows(top):
+    cell = gm_unit()
+    plain, _ = dummy_unit("rhitap_dummy_unit", [])
+    top.add(gdstk.Reference(bias_unit(), (-CELL_W, 0)))
+    for upper in (False, True):
+        order = UPPER_ORDER if upper else LOWER_ORDER
+        for slot in range(ROW_SLOTS):
+            x0 = slot * CELL_W
+            if slot in IDLE_SLOTS:
+                sets = [IDLE_UPPER, IDLE_LOWER][:len(IDLE_SLOTS[slot])]
+                unit, risers = dummy_unit(f"rhitap_dummy_idle_{slot}", sets)
+            elif slot == 0:
+                unit, risers = plain, []
+            else:
+                unit, risers = cell, []
+            if upper:
+                top.add(gdstk.Reference(unit, (x0, UPPER_Y), x_reflection=True))
+            else:
+                top.add(gdstk.Reference(unit, (x0, 0)))
+
+            # Idle risers
+            for group, (xs, y) in zip(IDLE_SLOTS.get(slot, ()), risers):
+                y = UPPER_Y - y if upper else y
+                riser(top, x0 + xs[0], y, f"G{group}N")
+                riser(top, x0 + xs[1], y, f"G{group}P")
+
+            # Cell risers. Those of the upper row step 1.4 um outwards in met3,
+            # so they never share a column with a riser from below.
+            if 1 <= slot <= 6:
+                group = order[slot - 1]
+                y = OUT_VIA + LIFT
+                for x, side, step in ((6.8, "N", -1.4), (11.2, "P", 1.4)):
+                    if upper:
+                        wire(top, MET3, x0 + x, UPPER_Y - y, x0 + x + step, UPPER_Y - y, 0.5)
+                        via(top, x0 + x + step, UPPER_Y - y, 3, 4)
+                        riser(top, x0 + x + step, UPPER_Y - y, f"G{group}{side}")
+                    else:
+                        riser(top, x0 + x, y, f"G{group}{side}")
+
+    # Buses of both rows, joined left of the rows
     for net, y in ROW_BUS.items():
-        wide = net in ("VSS", "VDD", "VSS_TOP")
-        start = -7.0 if net.startswith("VSS") else 0.0
-        wire(top, MET3, start, y + LIFT, ROW_END, y + LIFT, 1.0 if wide else 0.5)
+        wide = net in ("VSS", "VDD")
+        if net == "VSS":
+            start = VSS_STRAP[0]
+        else:
+            start = JOINER_X0 - JOINERS.index(net) * JOINER_PITCH
+        for level in (y + LIFT, UPPER_Y - y - LIFT):
+            wire(top, MET3, start, level, ROW_END, level, 1.0 if wide else 0.5)
+        if net != "VSS":
+            wire(top, MET3, start, y + LIFT, start, UPPER_Y - y - LIFT, 0.3)
         if net != "VCAS":
-            label(top, MET3, "VSS" if net == "VSS_TOP" else net, 0.5, y + LIFT)
+            label(top, MET3, net, 0.5, y + LIFT)
+    rect(top, MET3, VSS_STRAP[0], ROW_BUS["VSS"] + LIFT - 0.5, VSS_STRAP[1], CAPS_Y)
 
 
 # ----------------------------------------------------------------------------
-# Switch band
+# Switch stack
 # ----------------------------------------------------------------------------
-# Four rows per pair column: NMOS and PMOS of the P side below, PMOS and NMOS
-# of the N side above, each side's capacitor strip between its two rows. The
-# band sits in one deep n-well whose wells and taps are all on VREF.
-BAND_Y   = CHANNEL_Y + len(CHANNEL) * CHANNEL_PITCH + 1.0
-NP_TOP   = BAND_Y + 7.5
-PP_BOT   = NP_TOP + 1.8
-PN_TOP   = PP_BOT + 10.5
-NN_BOT   = PN_TOP + 1.8
-BAND_TOP = NN_BOT + 8.2
-SLOT_W   = 8.4
-COLUMN_W = 5 * SLOT_W
+# Bands of G1, G2, G3, read and clear gates, one above the other. The near
+# side of every gate is a met1 strip (group node, read bus or VREF), and the
+# far side climbs to the met4 line of its capacitor node, which runs up
+# through every band. The group node is then its trunk line, its link and a
+# strip of seven gates.
+SLOT_W   = 7.4
+SLOTS    = 7
+BAND_END = SLOTS * SLOT_W
+BAND_H   = 30.3
+# The capacitor columns are six slots wide, and this origin puts their risers
+# 1.0 to 3.7 um into a slot, clear of the met4 lines of the stack.
+STACK_X  = 176.6
+BANDS    = ["G1", "G2", "G3", "RD", "CL"]
+# The G2 band straddles the trunk
+STACK_Y  = (TRUNK_Y + (len(TRUNK) - 1) * TRUNK_PITCH / 2) - 14.55 - BAND_H
+STACK_TOP = STACK_Y + (len(BANDS) - 1) * BAND_H + 29.8
+SPINE_X  = STACK_X - 3.5
+STACK_FLOOR = STACK_Y - 1.5
+# Metal added to each group link to even the nodes (array_cap bench at tt), um
+LINK_PAD = {"G1P": 0.0, "G1N": 0.0, "G2P": 8.0, "G2N": 8.0, "G3P": 25.0, "G3N": 22.0}
+LINK_X   = {"G1P": STACK_X - 5.0, "G1N": STACK_X - 6.0, "G2P": STACK_X - 7.0,
+            "G2N": STACK_X - 8.0, "G3P": STACK_X - 9.0, "G3N": STACK_X - 10.0}
 
 
-# One transmission gate in the slot at x, its far terminal on channel line node
-def tgate(top, x, kind, side, node):
+class Rows:
+    def __init__(self, y0):
+        self.bottom = y0
+        self.np_top = y0 + 7.5
+        self.pp_bot = self.np_top + 1.8
+        self.pn_top = self.pp_bot + 10.5
+        self.nn_bot = self.pn_top + 1.8
+        self.top = self.nn_bot + 8.2
+        self.strip = {"P": self.np_top + 0.9, "N": self.pn_top + 0.9}
+
+
+def band_rows(name):
+    return Rows(STACK_Y + BANDS.index(name) * BAND_H)
+
+
+def cap_line_x(k, side):
+    return STACK_X + k * SLOT_W + (4.5 if side == "P" else 6.2)
+
+
+# One transmission gate in the slot at x, its far terminal up to met4
+def tgate(top, x, kind, side, rows):
     if kind == "dump":
         nmos, pmos = mos("nfet_01v8_lvt", 4, 0.15, 1), mos("pfet_01v8_lvt", 8, 0.35, 2)
     else:
         nmos, pmos = mos("nfet_01v8_lvt", 2, 0.15, 1), mos("pfet_01v8_lvt", 2, 0.35, 1)
     origin = x + 2.6
     if side == "P":
-        n = Placed(top, nmos, origin, NP_TOP - nmos.finger, "R0")
-        p = Placed(top, pmos, origin, PP_BOT + pmos.finger, "MX")
+        n = Placed(top, nmos, origin, rows.np_top - nmos.finger, "R0")
+        p = Placed(top, pmos, origin, rows.pp_bot + pmos.finger, "MX")
         line = x + 4.5
     else:
-        p = Placed(top, pmos, origin, PN_TOP - pmos.finger, "R0")
-        n = Placed(top, nmos, origin, NN_BOT + nmos.finger, "MX")
+        p = Placed(top, pmos, origin, rows.pn_top - pmos.finger, "R0")
+        n = Placed(top, nmos, origin, rows.nn_bot + nmos.finger, "MX")
         line = x + 6.2
 
     # Gates to the enable lines
@@ -531,78 +655,147 @@ def tgate(top, x, kind, side, node):
         wire(top, MET1, gate_line, device.gate[1], device.gate[0], device.gate[1], 0.3)
         via(top, gate_line, device.gate[1], 1, 2)
 
-    # Far terminal down to its channel bus
-    ys = []
+    # Far terminal
     for device in (n, p):
         y = device.source[0][1]
         wire(top, MET1, min(device.source[0][0], device.source[1][0]), y, line, y, 0.3)
-        via(top, line, y, 1, 2)
-        ys.append(y)
-    wire(top, MET2, line, channel_y(node), line, max(ys), 0.3)
-    via(top, line, channel_y(node), 2, 3)
-    return n, p
+        via(top, line, y, 1, 4)
 
 
-def switch_band(top):
-    # Wells
-    rect(top, DNWELL, -2.0, BAND_Y, BAND_END + 3.3, BAND_TOP - 0.5)
-    for x0, y0, x1, y1 in ((-2.5, BAND_Y - 0.5, BAND_END + 3.8, BAND_Y + 1.5),
-                           (-2.5, BAND_TOP - 2.0, BAND_END + 3.8, BAND_TOP),
-                           (-2.5, BAND_Y - 0.5, -0.5, BAND_TOP),
-                           (BAND_END + 1.8, BAND_Y - 0.5, BAND_END + 3.8, BAND_TOP),
-                           (-2.5, NP_TOP + 0.9, BAND_END + 3.8, NN_BOT - 0.9)):
-        rect(top, NWELL, x0, y0, x1, y1)
-
-    # Taps, all joined by a VREF spine on the right
-    spine = BAND_END + 0.8
-    for y, implant in ((BAND_Y + 0.5, NSDM), (BAND_Y + 2.3, PSDM), (PP_BOT + 5.25, NSDM),
-                       (NN_BOT + 5.2, PSDM), (BAND_TOP - 1.0, NSDM)):
-        tap(top, 0.3, y - 0.145, BAND_END - 0.2, y + 0.145, implant)
-        wire(top, MET1, BAND_END - 0.5, y, spine, y, 0.29)
-    wire(top, MET1, spine, channel_y("VREF_GUARD"), spine, BAND_TOP - 1.0, 0.3)
-    via(top, spine, channel_y("VREF"), 1, 3)
-    via(top, spine, channel_y("VREF_GUARD"), 1, 3)
-
-    # Steer, read and clear gates of each pair
-    for k in range(6):
-        x0 = k * COLUMN_W
-        for side in "PN":
-            strip_y = NP_TOP + 0.9 if side == "P" else PN_TOP + 0.9
-            rect(top, MET1, x0 + 0.2, strip_y - 0.23, x0 + COLUMN_W - 0.2, strip_y + 0.23)
-            label(top, MET1, f"CAP{k}{side}", x0 + 3.0, strip_y)
-        slots = [(f"S1_{k}", "G1"), (f"S2_{k}", "G2"), (f"S3_{k}", "G3"), (f"R{k}", "RD"), (f"CL{k}", "VREF")]
-        for j, (phase, far) in enumerate(slots):
-            x = x0 + j * SLOT_W
-            for side in "PN":
-                node = far if far == "VREF" else far + side
-                tgate(top, x, "steer", side, node)
-            control_lines(top, x, phase)
-
-    # Dump gates, VREF on the strip side
-    x0 = 6 * COLUMN_W
-    for side in "PN":
-        strip_y = NP_TOP + 0.9 if side == "P" else PN_TOP + 0.9
-        rect(top, MET1, x0 + 0.2, strip_y - 0.23, spine + 0.15, strip_y + 0.23)
-    for j in range(3):
-        x = x0 + j * SLOT_W
-        for side in "PN":
-            tgate(top, x, "dump", side, f"G{j + 1}{side}")
-        control_lines(top, x, f"D{j + 1}")
-
-
-def control_lines(top, x, phase):
+def control_lines(top, x, phase, rows):
     for offset, net in ((0.6, phase), (1.4, phase + "B")):
-        low = NP_TOP + 0.32 if offset == 0.6 else PP_BOT - 0.32
-        high = NN_BOT - 0.32 if offset == 0.6 else PN_TOP + 0.32
+        low = rows.np_top + 0.32 if offset == 0.6 else rows.pp_bot - 0.32
+        high = rows.nn_bot - 0.32 if offset == 0.6 else rows.pn_top + 0.32
         wire(top, MET2, x + offset, low, x + offset, high, 0.3)
         label(top, MET2, net, x + offset, (low + high) / 2)
 
 
+def band(top, name):
+    rows = band_rows(name)
+    x0 = STACK_X
+
+    # Taps, all on the VREF spine left of the stack
+    for y, implant in ((rows.bottom + 0.5, NSDM), (rows.bottom + 2.3, PSDM), (rows.pp_bot + 5.25, NSDM),
+                       (rows.nn_bot + 5.2, PSDM), (rows.top - 1.0, NSDM)):
+        tap(top, x0 + 0.3, y - 0.145, x0 + BAND_END - 0.2, y + 0.145, implant)
+        wire(top, MET1, SPINE_X, y, x0 + 0.6, y, 0.29)
+        via(top, SPINE_X, y, 1, 2)
+
+    # Gates
+    if name in ("G1", "G2", "G3"):
+        slots = [(f"S{name[1]}_{k}", "steer") for k in range(6)] + [(f"D{name[1]}", "dump")]
+    else:
+        slots = [(f"{'R' if name == 'RD' else 'CL'}{k}", "steer") for k in range(6)]
+    for j, (phase, kind) in enumerate(slots):
+        x = x0 + j * SLOT_W
+        for side in "PN":
+            tgate(top, x, kind, side, rows)
+        control_lines(top, x, phase, rows)
+
+    # Strips
+    end = x0 + len(slots) * SLOT_W - 0.2
+    for side in "PN":
+        y = rows.strip[side]
+        if name == "CL":
+            start = SPINE_X
+            via(top, SPINE_X, y, 1, 2)
+        elif name == "RD":
+            start = x0 + 0.2
+            label(top, MET1, f"RD{side}", x0 + 3.0, y)
+        else:
+            start = LINK_X[name + side]
+            label(top, MET1, name + side, x0 + 3.0, y)
+        rect(top, MET1, start - 0.23, y - 0.23, end, y + 0.23)
+
+
+def switch_stack(top):
+    # Wells. One deep n-well holds every band, and n-well rings close each
+    # band's isolated p-wells.
+    bottom = STACK_Y
+    rect(top, DNWELL, STACK_X - 2.0, bottom, STACK_X + BAND_END + 3.3, STACK_TOP - 0.5)
+    rect(top, NWELL, STACK_X - 2.5, bottom - 0.5, STACK_X - 0.5, STACK_TOP)
+    rect(top, NWELL, STACK_X + BAND_END + 1.8, bottom - 0.5, STACK_X + BAND_END + 3.8, STACK_TOP)
+    for name in BANDS:
+        rows = band_rows(name)
+        for y0, y1 in ((rows.bottom - 0.5, rows.bottom + 1.5), (rows.top - 2.0, rows.top),
+                       (rows.np_top + 0.9, rows.nn_bot - 0.9)):
+            rect(top, NWELL, STACK_X - 2.5, y0, STACK_X + BAND_END + 3.8, y1)
+        band(top, name)
+
+    # VREF spine, floor and the dump line
+    wire(top, MET2, SPINE_X, STACK_FLOOR, SPINE_X, STACK_TOP, 0.3)
+    wire(top, MET3, SPINE_X, STACK_FLOOR, STACK_X + BAND_END, STACK_FLOOR, 0.5)
+    via(top, SPINE_X, STACK_FLOOR, 2, 3)
+    dump_x = STACK_X + 6 * SLOT_W
+    rect(top, MET4, dump_x + 4.3, STACK_FLOOR - 0.25, dump_x + 6.4, CHANNEL_TOP)
+    via(top, dump_x + 5.35, STACK_FLOOR, 3, 4)
+    for net in ("VREF_LOW", "VREF_HIGH"):
+        via(top, SPINE_X, trunk_y(net), 2, 3)
+
+    # Group links, trunk to strip, with the padding of each node
+    for node, x in LINK_X.items():
+        strip = band_rows(node[:2]).strip[node[2]]
+        sign = 1 if strip > trunk_y(node) else -1
+        via(top, x, trunk_y(node), 2, 3)
+        wire(top, MET2, x, trunk_y(node), x, strip + sign * LINK_PAD[node], 0.3)
+        via(top, x, strip, 1, 2)
+
+    # Capacitor lines and the shields between pairs
+    for k in range(6):
+        for side in "PN":
+            x = cap_line_x(k, side)
+            wire(top, MET4, x, STACK_Y + 2.0, x, CHANNEL_TOP, 0.4)
+            via(top, x, cap_bus_y(k, side), 3, 4)
+    for k in range(7):
+        x = STACK_X + k * SLOT_W - 0.4
+        wire(top, MET4, x, STACK_FLOOR, x, CHANNEL_TOP, 0.4)
+        via(top, x, STACK_FLOOR, 3, 4)
+        for index in range(7):
+            via(top, x, CAP_BUS_Y + 3 * index * CAP_BUS_PITCH, 3, 4)
+
+
+def trunk(top):
+    for net in TRUNK:
+        y = trunk_y(net)
+        if net.startswith("VREF"):
+            start = -CELL_W + 1.0 if net == "VREF_LOW" else TRUNK_LEFT
+            wire(top, MET3, start, y, SPINE_X, y, 0.4)
+        else:
+            wire(top, MET3, TRUNK_LEFT, y, LINK_X[net], y, 0.3)
+    label(top, MET3, "VREF", TRUNK_LEFT, trunk_y("VREF_HIGH"))
+
+
 # ----------------------------------------------------------------------------
-# Capacitors
+# Capacitor bus and capacitors
 # ----------------------------------------------------------------------------
-CAPS_Y = BAND_TOP + 4.0
+# Above the rows and the stack, a met3 line for every capacitor node, VREF
+# between pairs. Every line spans the whole bus, and every met4 riser crosses
+# all of it, so each node carries the same metal.
+CAP_BUS_PITCH = 1.6
+CAP_BUS_Y = max(UPPER_Y + 0.5, STACK_TOP + 0.5) + 2.0
+CHANNEL_TOP = CAP_BUS_Y + 18 * CAP_BUS_PITCH + 0.5
+COLUMN_W = 6 * SLOT_W
+CAPS_Y = CHANNEL_TOP + 3.0
 CAPS_N_Y = CAPS_Y + CAP_SIDE + 4.0
+CAP_X = 1.5
+RISER_P, RISER_N, RISER_SHIELD = 37.0, 38.8, 39.7
+BUS_LEFT = RISER_P - 1.0
+BUS_RIGHT = 5 * COLUMN_W + RISER_SHIELD + 0.5
+
+
+def cap_bus_y(k, side):
+    return CAP_BUS_Y + (3 * k + (1 if side == "P" else 2)) * CAP_BUS_PITCH
+
+
+def cap_bus(top):
+    for index in range(19):
+        y = CAP_BUS_Y + index * CAP_BUS_PITCH
+        wire(top, MET3, BUS_LEFT, y, BUS_RIGHT, y, 0.4)
+        if index % 3 == 0:
+            via(top, STACK_X + 6 * SLOT_W + 5.35, y, 3, 4)
+        else:
+            k, side = index // 3, "P" if index % 3 == 1 else "N"
+            label(top, MET3, f"CAP{k}{side}", BUS_LEFT + 0.5, y)
 
 
 # met4 patch on a top plate with its via3 array
@@ -617,25 +810,29 @@ def capacitors(top):
     for k in range(6):
         x0 = k * COLUMN_W
         for y in (CAPS_Y, CAPS_N_Y):
-            rect(top, CAPM, x0 + 3.0, y, x0 + 3.0 + CAP_SIDE, y + CAP_SIDE)
+            rect(top, CAPM, x0 + CAP_X, y, x0 + CAP_X + CAP_SIDE, y + CAP_SIDE)
+        right = x0 + CAP_X + CAP_SIDE
 
-        # P top plate, up the gap to the top of its capacitor. The route runs on
-        # almost to the N tap, so both sides see the same length of VSS sheet.
-        via(top, x0 + 37.0, NP_TOP + 0.9, 1, 4)
-        wire(top, MET4, x0 + 37.0, NP_TOP + 0.9, x0 + 37.0, CAPS_N_Y + 2.0, 0.6)
-        wire(top, MET4, x0 + 37.0, CAPS_Y + CAP_SIDE - 3.5, x0 + 33.0, CAPS_Y + CAP_SIDE - 3.5, 0.6)
-        plate(top, x0 + 27.5, CAPS_Y + CAP_SIDE - 6.5)
+        # P top plate. The route runs on almost to the N plate, so both sides
+        # see the same length of VSS sheet.
+        wire(top, MET4, x0 + RISER_P, CAP_BUS_Y - 0.5, x0 + RISER_P, CAPS_N_Y + 2.0, 0.4)
+        via(top, x0 + RISER_P, cap_bus_y(k, "P"), 3, 4)
+        wire(top, MET4, x0 + RISER_P, CAPS_Y + CAP_SIDE - 3.5, right - 1.5, CAPS_Y + CAP_SIDE - 3.5, 0.6)
+        plate(top, right - 7.0, CAPS_Y + CAP_SIDE - 6.5)
 
         # N top plate, up the gap beside the P capacitor
-        via(top, x0 + 40.6, PN_TOP + 0.9, 1, 4)
-        wire(top, MET4, x0 + 40.6, PN_TOP + 0.9, x0 + 40.6, CAPS_N_Y + 3.5, 0.6)
-        wire(top, MET4, x0 + 40.6, CAPS_N_Y + 3.5, x0 + 33.0, CAPS_N_Y + 3.5, 0.6)
-        plate(top, x0 + 27.5, CAPS_N_Y + 0.5)
+        wire(top, MET4, x0 + RISER_N, CAP_BUS_Y - 0.5, x0 + RISER_N, CAPS_N_Y + 3.5, 0.4)
+        via(top, x0 + RISER_N, cap_bus_y(k, "N"), 3, 4)
+        wire(top, MET4, x0 + RISER_N, CAPS_N_Y + 3.5, right - 1.5, CAPS_N_Y + 3.5, 0.6)
+        plate(top, right - 7.0, CAPS_N_Y + 0.5)
 
-    # Bottom plates in one met3 sheet on VSS. It reaches under the last N riser
-    # too, so every top-plate route sees the same plate.
-    rect(top, MET3, -7.0, CAPS_Y - 0.3, 6 * COLUMN_W, CAPS_N_Y + CAP_SIDE + 0.3)
-    rect(top, MET3, -7.0, ROW_BUS["VSS"] + LIFT - 0.5, -5.0, CAPS_Y)
+        # VREF beside the N riser, which may run next to a stack line
+        wire(top, MET4, x0 + RISER_SHIELD, CAP_BUS_Y - 0.5, x0 + RISER_SHIELD, CHANNEL_TOP, 0.4)
+        for index in range(7):
+            via(top, x0 + RISER_SHIELD, CAP_BUS_Y + 3 * index * CAP_BUS_PITCH, 3, 4)
+
+    # Bottom plates in one met3 sheet on VSS
+    rect(top, MET3, VSS_STRAP[0], CAPS_Y - 0.3, 6 * COLUMN_W, CAPS_N_Y + CAP_SIDE + 0.3)
 
 
 # ----------------------------------------------------------------------------
@@ -643,19 +840,13 @@ def capacitors(top):
 # ----------------------------------------------------------------------------
 
 
-def channel(top):
-    for net in CHANNEL:
-        wire(top, MET3, -1.0, channel_y(net), BAND_END + 1.2, channel_y(net), 0.5)
-        if net != "VREF_GUARD":
-            label(top, MET3, net, -0.5, channel_y(net))
-
-
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rhitap_array.gds"
     top = gdstk.Cell("rhitap_array")
-    gm_row(top)
-    channel(top)
-    switch_band(top)
+    gm_rows(top)
+    trunk(top)
+    switch_stack(top)
+    cap_bus(top)
     capacitors(top)
 
     library = gdstk.Library()
