@@ -986,6 +986,107 @@ lower the nodes by 8.3 fF but reach 12.7 kOhm at ss_cold against 5.7 kOhm,
 and tap 3 reads 1.07% there against 0.30% (array_taps bench). They are not
 taken, and were neither drawn nor run through the whole circuit.
 
+5.5 Implant windows of the tail resistors
+-----------------------------------------
+
+The two 30.5 um pieces of each tail resistor sit 2 um apart and 2 um from the
+degeneration piece beside them, so their own RPM windows came 0.6 um apart
+against the 0.84 um of rpm.2 (48 errors in KLayout's deck). One RPM and PSDM
+window now covers the three pieces on each side of the cell (``signoff run
+signoff/array.toml --only drc``).
+
+5.6 Bus joiners and the deep n-well edge
+----------------------------------------
+
+The met3 joiners that tie the buses of the two gm rows together were 0.8 um
+apart, and the 1 um VDD bus, which ends half its width past its joiner, came
+0.15 um from the next one (m3.2). They are now 1 um apart. The deep n-well of
+the switch stack reached the top of its n-well ring, where Magic asks for
+0.4 um of n-well outside it (nwell.5a), and it now stops 0.5 um short, as in
+the first drawing.
+
+5.7 Capacitor riser beside a stack line
+---------------------------------------
+
+In the first drawing with the switch stack, the N riser of pair 4 climbed the
+capacitor bus 1.4 um from the met4 line of CAP3P coming up from the stack.
+The array_cap bench read 2.73 fF from CAP3P to CAP4N against 0.93 to 1.14 fF
+between every other pair of neighbours. A VREF line now runs beside every N
+riser, and the origin of the stack puts the risers between a stack shield and
+a capacitor line. Every neighbour then reads 1.02 to 1.54 fF, at most 0.067%
+of the capacitor node (``signoff sim signoff/rhitap.toml array_cap --corner
+tt --samples 0``).
+
+5.8 Group nodes over the 80 fF target
+-------------------------------------
+
+The redrawn array (Rhitap datasheet, section 8) was run three times against the
+target of 80 fF on every group node at tt. Each line of the table below is
+``signoff sim signoff/rhitap.toml array_cap --corner tt --samples 0`` on that
+drawing, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - G1P
+     - G1N
+     - G2P
+     - G2N
+     - G3P
+     - G3N
+     - Spread
+     - P to N
+   * - Two rows, trunk lines 0.4 um wide at 1.6 um, idle risers with the
+       trim stubs of the first drawing, links padded to the longest
+     - 113.21
+     - 114.87
+     - 111.68
+     - 112.43
+     - 105.79
+     - 105.31
+     - 9.57
+     - 1.66
+   * - Trunk lines 0.3 um wide at 2.2 um, no trim stubs, links unpadded
+     - 105.73
+     - 106.81
+     - 104.36
+     - 105.03
+     - 101.53
+     - 102.43
+     - 5.28
+     - 1.09
+   * - Gate slots of 7.4 um, G2 and G3 links padded by 8 and 22 to 25 um
+     - 104.79
+     - 106.02
+     - 104.29
+     - 104.93
+     - 103.23
+     - 103.84
+     - 2.79
+     - 1.22
+
+The third drawing holds the groups within 2.8 fF and P and N within 1.3 fF,
+but every node is 23 to 26 fF over the target. The devices alone give 43.8
+to 44.0 fF (the same command with ``--schematic``), so the wiring is 59 to
+62 fF against the 36 fF that 80 fF leaves.
+
+Copies of the first of these drawings with one dimension changed gave the
+cost of each kind of metal on G3P. The stack 42 um further right added 4.73 fF (0.113 fF per um
+of trunk), 6 um more on each of its six risers added 2.64 fF (0.073 fF per
+um) and 20 um more on every link added 2.4 fF (0.12 fF per um). One cell
+extracted alone carries 1.77 fF of metal on each output. On G3P that comes
+to about 16 fF of trunk (145 um), 8 fF of risers, 6 fF of link (3 fF of it
+padding) and 11 fF inside the six cells, which leaves about 18 fF in its band.
+There the strip runs 0.2 um from the gate wires of both devices of every
+gate, and the extraction puts 4.6 fF between G3P and its steer and dump
+phases and 4.7 fF between G3P and the six CAPkP nodes.
+
+A node of 80 fF needs the band near 5 fF and the trunk near the 90 um span of
+the G3 outputs. That calls for a gate drawing that keeps the gate wires clear
+of the strip and for the idle output sets off the path between the cells and
+the stack (they now add 36 um to every trunk line). Neither was drawn.
+
 6 Model, logic bench and flow
 =============================
 
