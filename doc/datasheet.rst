@@ -16,7 +16,7 @@ in 27.8 ns windows of a 36 MHz clock and hands 12 MS/s to the ADC.
 
 Twelve degenerated nfet_01v8_lvt transconductor cells are grouped 2, 4 and 6
 as the weights 1, 2 and 3 (G1, G2, G3). Transmission gates steer the group
-currents onto six rotating pairs of 2.2 pF cap_mim_m3_1 capacitors, so each
+currents onto six rotating pairs of 2.13 pF cap_mim_m3_1 capacitors, so each
 pair integrates the taps 1, 2, 3, 2, 1 over five consecutive windows. The
 response is H(z) = (1 + z^-1 + z^-2)^2 at 36 MS/s times the sinc of the
 integration window. Every third window one pair is read through a

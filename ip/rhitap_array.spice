@@ -183,10 +183,11 @@ XCL5N  CAP5N  VREF    CL5  CL5B  VREF  rhitap_switch
 * ----------------------------------------------------------------------------
 * Integration capacitors
 * ----------------------------------------------------------------------------
-* 33.00 um square is 2.20 pF with the kit's 0.15 um edge growth, the same
-* side as CAP_SIDE in the layout script. Top plate on the signal, bottom plate
-* (met3) on VSS.
-.param cap_side = 33.00
+* 32.50 um square is 2.13 pF, and the lines and gates on the capacitor side
+* bring each node to about 2.22 pF at tt, which centres the gain row between
+* 9 and 15 dB. The side must equal CAP_SIDE in the layout script. Top plate on
+* the signal, bottom plate (met3) on VSS.
+.param cap_side = 32.50
 XC0P   CAP0P  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
 XC0N   CAP0N  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}
 XC1P   CAP1P  VSS   sky130_fd_pr__cap_mim_m3_1  w={cap_side}  l={cap_side}

@@ -23,19 +23,19 @@ CORNERS = {"tt": (27, 1.8), "ss": (-20, 1.62), "ff": (85, 1.98)}
 # ----------------------------------------------------------------------------
 # Targets
 # ----------------------------------------------------------------------------
-CAPACITANCE  = 2.2e-12    # F per side per pair
+CAPACITANCE  = 2.13e-12   # F per side per pair, MIM alone
 MIM_DENSITY  = 2.0        # fF/um2
 MIM_GROWTH   = 0.15       # um added to each side by the kit model
 VREF         = 0.9        # V
 NODE_RANGE   = (0.8, 1.05)
-NODE_CAP     = 62e-15     # F, largest group node (array_cap testbench, ss_cold)
+NODE_CAP     = 106e-15    # F, largest group node (array_cap testbench, tt)
 DUMP_TIME    = 0.37e-9    # s, dump fully on inside the shortest 0.5 ns gap
 CASCODE_LIFT = 0.3        # V, VCAS above VREF
 
 # ----------------------------------------------------------------------------
 # Chosen sizes (um)
 # ----------------------------------------------------------------------------
-MIM_SIDE = 33.00
+MIM_SIDE = 32.50
 SWITCHES = {
     "steer/read/clear": dict(n=("nfet_01v8_lvt", 2, 0.15), p=("pfet_01v8_lvt", 2, 0.35, 1)),
     "dump":             dict(n=("nfet_01v8_lvt", 4, 0.15), p=("pfet_01v8_lvt", 8, 0.35, 2)),

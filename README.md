@@ -5,7 +5,7 @@ path of a 2.4 GHz Bluetooth Low Energy receiver, in SKY130 at 1.8 V. The
 differential output of a passive mixer (0.9 V common mode) drives twelve
 degenerated nfet_01v8_lvt transconductor cells, grouped 2, 4 and 6 as the
 weights 1, 2 and 3. Transmission-gate commutators steer the groups onto six
-rotating cap_mim_m3_1 capacitor pairs of 2.2 pF, each of which integrates the
+rotating cap_mim_m3_1 capacitor pairs of 2.13 pF, each of which integrates the
 taps 1, 2, 3, 2, 1 over five windows of a 36 MHz clock. This is
 H(z) = (1 + z^-1 + z^-2)^2 at 36 MS/s. Every third window a pair is read out
 through a flipped-voltage-follower buffer per side into the 1 pF sampling
@@ -13,7 +13,7 @@ capacitor of the ADC, at 12 MS/s, and then cleared to VREF. The double zeros
 at 12 and 24 MHz fall on the bands that fold onto the channel.
 
 ```
- INP,INN --+--> G1 (2 cells) --+                     +--> C0..C5 P and N, 2.2 pF -> read gates --+--> buffer P --> OUTP
+ INP,INN --+--> G1 (2 cells) --+                     +--> C0..C5 P and N, 2.13 pF -> read gates -+--> buffer P --> OUTP
  (1 kOhm)  +--> G2 (4 cells) --+--> steer gates -----+                                           +--> buffer N --> OUTN
            +--> G3 (6 cells) --+         |           +--> dump gates to VREF   clear gates to VREF
                                          |
