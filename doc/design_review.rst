@@ -318,6 +318,71 @@ for that cost. Its findings are below.
      - Row driver_power at tt (driver bench), 82.2 uW at -20 C and 86.5 uW
        at 85 C.
 
+A fourth review read the netlists, the model and the documents after the
+latch driver, and the plan was revised to redraw the array for its group
+nodes and its noise. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - The model's fitted carry was 9.9% for G1 and 0.7% for G2, while the
+       array_gap bench returns every node close to VREF at the dump's end.
+     - A false description
+     - The carry is read on the group nodes at the dump's end, and the
+       cells' response to the previous input is fitted apart from it. The
+       datasheet gives the model's defaults from that fit.
+     - The separating run of the design notes, section 6.12, and the model
+       bench, which stops when the model does not print back a fitted
+       parameter (tests in the characterisation suite).
+   * - W2
+     - README section 1 said the whole-circuit rows take the sequencer as a
+       schematic netlist.
+     - A false description
+     - README section 1 and the datasheet, section 4.1, say that the alias,
+       gain, IM3 and taps benches run the RTL through d_cosim and that the
+       power and sequencer benches take kit cells.
+     - The reading of both documents.
+   * - R20
+     - Less dilution widens the gain row, and the returned gain would take
+       ff at -20 C over 15 dB.
+     - Blocks the gain row
+     - The redraw and a capacitor of 32.5 um (2.13 pF, about 2.22 pF on the
+       node at tt) land together.
+     - The gain rows at every corner at -20 and 85 C.
+   * - R21
+     - The noise bench referred the buffer and kT/C terms through Gm T / C
+       of an ideal 2 pF.
+     - Makes the stretch figure dishonest
+     - The bench refers them through the gain at the pair from a charge
+       model on the capacitances it probes at each corner, and prints the
+       cell, buffer and kT/C terms (design notes, section 4.15).
+     - The noise rows, and known-answer tests in which the gain at the pair
+       and Gm T / C differ.
+   * - R22
+     - Re-centring the gain with the cell resistor would give back the
+       cell's noise.
+     - Degrades the noise stretch
+     - The capacitor takes the gain, and the cell resistor stays at
+       53 kOhm. A 19.7 kOhm resistor under each tail degenerates the tail
+       noise (design notes, section 1.11).
+     - The gain and noise rows.
+   * - R23
+     - Lines on the capacitor side couple neighbouring pairs.
+     - Degrades alias
+     - A VREF line between the lines of neighbouring pairs, the same length
+       for every pair, and a VREF line beside every riser (design notes,
+       section 5.7).
+     - The array_cap bench prints the coupling of every neighbouring pair,
+       1.02 to 1.54 fF at tt (0.069% of the node), and the alias rows run
+       on the extraction.
+
 2 Recorded runs
 ===============
 
