@@ -510,10 +510,9 @@ steer gates are off, loses every group current to VREF over it, and passes
 only the carry of each node's charge to the pair that the node joins next.
 The carry is the part of the node's last voltage still on it when its dump
 ends, read on the group nodes in the model bench's block runs. The model's
-defaults are 0.014%, -0.015% and -0.034% for G1 to G3 and a gap of 1.80 ns
+defaults are -0.012%, -0.023% and -0.043% for G1 to G3 and a gap of 1.80 ns
 (``signoff sim signoff/rhitap.toml model --corner tt`` on the extracted
-array, with the bias block before its tail source resistors, because the
-drawn cells do not have them yet). The three are compared below at tt, from
+array). The three are compared below at tt, from
 the rising CLK edge at the driver's pin (``signoff sim signoff/rhitap.toml
 driver --corner tt`` at -20 C and 85 C, and the model's default
 parameters).

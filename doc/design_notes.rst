@@ -1464,6 +1464,15 @@ transistor figure is function_tt of the CI run of the README, section 1.
      - 47.31
      - 0.16
 
-The first two rows are the old fit applied to the same block runs. The
-model's defaults are the last row's fit, with a carry of 0.014%, -0.015% and
--0.034% for G1 to G3.
+The first two rows are the old fit applied to the same block runs.
+
+On the redrawn array of section 5.8, with its tail resistors and the 2.13 pF
+capacitors, the same bench reads 51.33 dB at tt, with carries of -0.012%,
+-0.023% and -0.043% and node capacitances of 115.5 to 118.0 fF. The fit
+first assumed a 2 pF capacitor while the model was given no capacitor at all
+and kept its own 2 pF. Because the fit sets the scale of gm, cnode and cbus
+from that value, the capacitor is now set to the 2.225 pF of the capacitor
+node at tt (array_cap bench) and passed to the model with the fitted
+parameters, and the bench checks that the model takes it. The figures did
+not move (51.33 dB and 11.91 dB with both at 2 pF). The model's defaults
+are this fit.

@@ -439,7 +439,9 @@ def measure():
     vdd = supply()
     simulate(folder)
     runs = [run_samples(read_table(folder / f"model_run{run}.txt"), run, vdd) for run in range(RUNS)]
-    parameters = model_parameters(runs)
+    # The capacitor is not fitted but sets the scale of gm, cnode and cbus, so
+    # the model must take the value the fit assumed.
+    parameters = {"cap": CAP, **model_parameters(runs)}
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     (folder / "model_defaults.sv").write_text(defaults(parameters, corner))
 

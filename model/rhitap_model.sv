@@ -28,15 +28,15 @@ module rhitap_model (
     // run folder, after a bench run at tt.
 
     // Fit of the model bench at tt, written by model/characterise.py
-    real cap         = 2e-12;       // integration capacitor, a side
-    real gap         = 1.79633e-09; // steer gates open, group currents to VREF
-    real cbus        = 8.62456e-14; // read bus and buffer input, a side
-    real buffer_gain = 0.977796;
-    real gm          [1:GROUPS] = '{4.38584e-05, 8.78574e-05, 0.00013196};
-    real cnode       [1:GROUPS] = '{1.71709e-13, 1.70062e-13, 1.71007e-13};
-    real gout        [1:GROUPS] = '{1.81799e-08, 4.37326e-08, 6.89862e-08};
-    real carry       [1:GROUPS] = '{0.000143794, -0.000146853, -0.000343824};
-    real switch_gain [1:GROUPS] = '{1.0021, 1.00214, 1.00212};
+    real cap         = 2.225e-12;   // integration capacitor, a side
+    real gap         = 1.79611e-09; // steer gates open, group currents to VREF
+    real cbus        = 3.70106e-14; // read bus and buffer input, a side
+    real buffer_gain = 0.978161;
+    real gm          [1:GROUPS] = '{4.48556e-05, 8.92099e-05, 0.000133462};
+    real cnode       [1:GROUPS] = '{1.16111e-13, 1.15464e-13, 1.17975e-13};
+    real gout        [1:GROUPS] = '{1.88428e-08, 4.23949e-08, 7.87049e-08};
+    real carry       [1:GROUPS] = '{-0.00011832, -0.000226773, -0.000431394};
+    real switch_gain [1:GROUPS] = '{1.00188, 1.00188, 1.00194};
 
     function automatic real plusarg(input string name, input real value);
         real given;

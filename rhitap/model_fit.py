@@ -10,7 +10,7 @@ from .waveform import MeasurementError
 WINDOWS = 18
 PAIRS = 6
 GROUPS = (1, 2, 3)
-CAP = 2e-12
+CAP = 2.225e-12    # capacitor node at tt, MIM and the lines on its side (array_cap bench)
 SEPARATION = 100    # largest condition number of the node rows, columns scaled
 
 
