@@ -637,19 +637,21 @@ six columns, 3 2 3 1 2 3 below and 3 2 1 3 2 3 above, so every group has its
 centroid at the middle. The upper row is mirrored, and the outputs of both
 rows face a trunk of six group lines between them, ordered G1P, G2P, G3P,
 G3N, G2N, G1N with VREF at both edges, so each N line has the neighbours of
-its P line. Each row ends in dummy resistors, and two dummy columns on its
-right hold the idle output devices of G1 and G2. Every cell carries its
-degeneration resistor and a 19.7 kOhm tail resistor under each tail source.
+its P line. Each group line starts at the first riser of its group. Each row
+ends in dummy resistors, and two dummy columns on its right hold the idle
+output devices of G1 and G2. Every cell carries its degeneration resistor and
+a 19.7 kOhm tail resistor under each tail source.
 
-Right of the rows, one deep n-well holds a stack of five gate bands: the
-steer and dump gates of G1, G2 and G3, then the read and the clear gates. In
-a group band the seven gates of the group sit on one met1 strip, which a
-short link joins to the trunk, so a group node is its trunk line, its link
-and its strip. The far side of every gate climbs to a met4 line of its
-capacitor node, with a VREF line between pairs. These lines run up through
-the stack to a bus above the rows, where every capacitor node has a line the
-whole width of the bus, and each top plate takes a riser of the same shape
-from it. The capacitors are 33 um squares.
+Right of the rows, one deep n-well holds a stack of five gate bands: the steer
+and dump gates of G1, G2 and G3, then the read and the clear gates. In a group
+band the seven gates of the group sit with their drains on one met1 strip and
+their gate bars on the far side, and a short link joins the strip to the
+trunk, so a group node is its trunk line, its link and its strip. The far side
+of every gate climbs to a met4 line of its capacitor node, with a VREF line
+between pairs. These lines run up through the stack to a bus above the rows,
+where every capacitor node has a line the whole width of the bus, and each top
+plate takes a riser of the same shape from it. The capacitors are 33 um
+squares.
 
 The array_cap bench gives the figures below on the extraction at tt
 (``signoff sim signoff/rhitap.toml array_cap --corner tt --samples 0``).
@@ -662,21 +664,21 @@ The group nodes are over the 80 fF aimed at (Rhitap design notes, section
    * - Figure
      - Value
    * - Group nodes G1P, G1N, G2P, G2N, G3P, G3N (fF)
-     - 104.79, 106.02, 104.29, 104.93, 103.23, 103.84
+     - 96.38, 97.98, 97.00, 97.95, 95.89, 96.59
    * - Spread of the six nodes (fF)
-     - 2.79
+     - 2.10
    * - Largest P to N difference (fF)
-     - 1.22
+     - 1.60
    * - Largest node against the capacitor node CAP0P (%)
-     - 4.63
+     - 4.28
    * - Capacitor node CAP0P (fF)
-     - 2290.6
+     - 2291.2
    * - Worst coupling between neighbouring pairs (fF, % of CAP0P)
      - 1.54, 0.067
 
 The array has zero DRC errors in KLayout's and Magic's decks and matches its
-schematic in netgen, and tap ratio 3 on the extracted array alone is 0.216%,
-0.043% and 0.263% off at tt, ss_cold and ff_hot (``signoff run
+schematic in netgen, and tap ratio 3 on the extracted array alone is 0.172%,
+0.008% and 0.220% off at tt, ss_cold and ff_hot (``signoff run
 signoff/array.toml``). The bias, driver, buffer and sequencer are not drawn
 with the array. The sequencer is placed and routed on its own by the OpenROAD
 flow in flow/ on sky130hd, in 68.2 um by 68.2 um with 1,757 um2 of cells

@@ -1176,7 +1176,7 @@ tt --samples 0``).
 5.8 Group nodes over the 80 fF target
 -------------------------------------
 
-The redrawn array (Rhitap datasheet, section 8) was run three times against the
+The redrawn array (Rhitap datasheet, section 8) was run four times against the
 target of 80 fF on every group node at tt. Each line of the table below is
 ``signoff sim signoff/rhitap.toml array_cap --corner tt --samples 0`` on that
 drawing, in fF.
@@ -1221,27 +1221,63 @@ drawing, in fF.
      - 103.84
      - 2.79
      - 1.22
-
-The third drawing holds the groups within 2.8 fF and P and N within 1.3 fF,
-but every node is 23 to 26 fF over the target. The devices alone give 43.8
-to 44.0 fF (the same command with ``--schematic``), so the wiring is 59 to
-62 fF against the 36 fF that 80 fF leaves.
+   * - Gate bars on the far side of the strip, group lines from the first
+       riser of their group, trunk pitch 2.48 um, links 1.5 um apart and
+       unpadded
+     - 96.38
+     - 97.98
+     - 97.00
+     - 97.95
+     - 95.89
+     - 96.59
+     - 2.10
+     - 1.60
 
 Copies of the first of these drawings with one dimension changed gave the
-cost of each kind of metal on G3P. The stack 42 um further right added 4.73 fF (0.113 fF per um
-of trunk), 6 um more on each of its six risers added 2.64 fF (0.073 fF per
-um) and 20 um more on every link added 2.4 fF (0.12 fF per um). One cell
-extracted alone carries 1.77 fF of metal on each output. On G3P that comes
-to about 16 fF of trunk (145 um), 8 fF of risers, 6 fF of link (3 fF of it
-padding) and 11 fF inside the six cells, which leaves about 18 fF in its band.
-There the strip runs 0.2 um from the gate wires of both devices of every
-gate, and the extraction puts 4.6 fF between G3P and its steer and dump
-phases and 4.7 fF between G3P and the six CAPkP nodes.
+cost of each kind of metal on G3P. The stack 42 um further right added
+4.73 fF (0.113 fF per um of trunk), 6 um more on each of its six risers added
+2.64 fF (0.073 fF per um) and 20 um more on every link added 2.4 fF (0.12 fF
+per um). One cell extracted alone carries 1.77 fF of metal on each output. In
+the third drawing that came to about 16 fF of trunk (145 um), 8 fF of risers,
+6 fF of link (3 fF of it padding) and 11 fF inside the six cells on G3P,
+which left about 18 fF in its band. There the strip ran 0.2 um from the gate
+wires of both devices of every gate, and the extraction put 4.6 fF between
+G3P and its steer and dump phases.
 
-A node of 80 fF needs the band near 5 fF and the trunk near the 90 um span of
-the G3 outputs. That calls for a gate drawing that keeps the gate wires clear
-of the strip and for the idle output sets off the path between the cells and
-the stack (they now add 36 um to every trunk line). Neither was drawn.
+The fourth drawing lowers every node by 7.0 to 8.4 fF and holds the groups
+within 2.1 fF and P and N within 1.6 fF. The band devices are drawn with the
+gate bar below the diffusion beside the source bar, and their drains face the
+strip, so only drain metal runs along it. In the netlist of ``signoff extract
+signoff/array.toml rhitap_array`` G3P then carries 1.7 fF to its phases. The
+4.3 fF between G3P and the CAPkP nodes lies between the source and drain
+columns inside the devices and barely moved.
+
+Every group line now starts at the first riser of its group, which takes 36 um
+off the G1 lines and 18 um off the G2 lines. The links stand 1.5 um apart,
+with a G1 link that drops between every two that rise, so G3P and G3N no
+longer run side by side up to the G3 band, and the G3P to G3N coupling falls
+from 10.0 to 7.4 fF in the same netlist. The nodes then agree without padding.
+The trunk pitch grows to 2.48 um, which puts the VREF edge lines 0.8 um from
+the VDD buses of the rows, and the risers, the strips and the links are drawn
+at 0.3, 0.2 and 0.2 um. Wire resistance is not extracted on the array
+(parasitics = "c"). The narrower strip and link add about 30 ohm at the far
+gate of G3N, small beside the 5.7 kOhm of a steer gate at ss_cold (section
+5.4). The drawing has zero DRC errors in KLayout's and Magic's decks, matches
+its schematic in LVS, and the planted deep n-well fault is still caught
+(``signoff run signoff/array.toml``).
+
+Every node is still 16 to 18 fF over the target. The idle output sets were
+left in the two dummy columns. A third set in the first dummy column would let
+the stack move two gate slots (14.8 um) to the left, about 1.7 fF off every
+trunk line, but its riser would climb about 32 um further on each row, which
+at 0.073 fF per um adds about 4.7 fF to the group that takes it. What remains
+on G3P is mostly fixed by the floorplan: the devices (43.8 to 44.0 fF, the
+same array_cap command with ``--schematic``), the cells (11 fF), risers whose
+lengths in the two rows add up to the 36 um between their output vias, and a
+trunk that crosses the 97 um of the G3 outputs and the two dummy columns
+before it reaches the stack. An 80 fF node needs the stack beside the cells
+rather than beyond the dummy columns. Lighter steer gates would also do it,
+but section 5.4 found that they cost tap 3 its accuracy at ss_cold.
 
 6 Model, logic bench and flow
 =============================

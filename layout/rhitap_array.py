@@ -124,7 +124,7 @@ def mcon_row(cell, x0, x1, y):
 # ----------------------------------------------------------------------------
 
 
-def tap(cell, x0, y0, x1, y1, implant):
+def tap(cell, x0, y0, x1, y1, implant, rail=0.29):
     rect(cell, TAP, x0, y0, x1, y1)
     rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     if x1 - x0 >= y1 - y0:
@@ -132,7 +132,7 @@ def tap(cell, x0, y0, x1, y1, implant):
         left, right = licon_row(cell, x0 + 0.12, x1 - 0.12, y)
         rect(cell, LI, left - 0.08, y - 0.085, right + 0.08, y + 0.085)
         mcon_row(cell, left, right, y)
-        rect(cell, MET1, left - 0.06, y - 0.145, right + 0.06, y + 0.145)
+        rect(cell, MET1, left - 0.06, y - rail / 2, right + 0.06, y + rail / 2)
     else:
         x = (x0 + x1) / 2
         bottom, top = licon_column(cell, x, y0 + 0.12, y1 - 0.12)
@@ -153,27 +153,38 @@ MOS_CACHE = {}
 
 
 class Mos:
-    def __init__(self, cell, width, length, fingers):
+    def __init__(self, cell, width, length, fingers, gate_low):
         self.cell = cell
         self.finger = width / fingers
         self.length = length
         self.fingers = fingers
         self.width = fingers * length + (fingers + 1) * SD
-        self.source_y = -0.47
-        self.drain_y = self.finger + 0.82
-        self.gate = (-0.415, self.finger + 0.32)
+        if gate_low:
+            self.source_y = -0.78
+            self.drain_y = self.finger + 0.47
+            self.gate = (-0.415, -0.32)
+        else:
+            self.source_y = -0.47
+            self.drain_y = self.finger + 0.82
+            self.gate = (-0.415, self.finger + 0.32)
 
 
-def mos(kind, width, length, fingers):
-    key = (kind, width, length, fingers)
+# With gate_low the gate bar sits below the diffusion beside the source bar,
+# which leaves the drain bar alone on its side.
+def mos(kind, width, length, fingers, gate_low=False):
+    key = (kind, width, length, fingers, gate_low)
     if key in MOS_CACHE:
         return MOS_CACHE[key]
-    name = f"{kind}_w{width:g}_l{length:g}_nf{fingers}".replace(".", "p")
+    name = f"{kind}_w{width:g}_l{length:g}_nf{fingers}".replace(".", "p") + ("_gl" if gate_low else "")
     cell = gdstk.Cell(name)
-    device = Mos(cell, width, length, fingers)
+    device = Mos(cell, width, length, fingers, gate_low)
     finger = device.finger
     size_x = device.width
     pmos = kind.startswith("pfet")
+
+    # Heights of the gate side, mirrored about the middle of the diffusion
+    def side(y):
+        return finger - y if gate_low else y
 
     rect(cell, DIFF, 0, 0, size_x, finger)
     rect(cell, PSDM if pmos else NSDM, -0.125, -0.125, size_x + 0.125, finger + 0.125)
@@ -181,14 +192,15 @@ def mos(kind, width, length, fingers):
     # Gates and their bar
     gates = [SD + index * (length + SD) for index in range(fingers)]
     for left in gates:
-        rect(cell, POLY, left, -0.13, left + length, finger + 0.155)
+        rect(cell, POLY, left, side(-0.13), left + length, side(finger + 0.155))
     overhang = max(0.0, (0.33 - length) / 2)
-    rect(cell, POLY, gates[0] - overhang, finger + 0.155, gates[-1] + length + overhang, finger + 0.485)
-    gate_y = finger + 0.32
+    rect(cell, POLY, gates[0] - overhang, side(finger + 0.155), gates[-1] + length + overhang,
+         side(finger + 0.485))
+    gate_y = side(finger + 0.32)
     centres = [left + length / 2 for left in gates]
     for x in centres:
         square(cell, LICON, x, gate_y, 0.17)
-    rect(cell, NPC, centres[0] - 0.185, finger + 0.135, centres[-1] + 0.185, finger + 0.505)
+    rect(cell, NPC, centres[0] - 0.185, side(finger + 0.135), centres[-1] + 0.185, side(finger + 0.505))
     rect(cell, LI, -0.55, gate_y - 0.085, centres[-1] + 0.165, gate_y + 0.085)
     square(cell, MCON, -0.415, gate_y, 0.17)
     rect(cell, MET1, -0.565, gate_y - 0.15, -0.265, gate_y + 0.15)
@@ -508,12 +520,13 @@ IDLE_SLOTS = {7: (1, 2), 8: (1,)}
 ROW_SLOTS = 9
 ROW_END = ROW_SLOTS * CELL_W
 
-# The trunk runs between the rows, whose outputs face it. Each N line has
+# The trunk runs between the rows, whose outputs face it. Each group line
+# starts at the first riser of its group, P and N alike. Each N line has
 # the neighbours of its P line, and the P and N risers of a group cross the
 # same lines, because every group has as many outputs in each row.
 TRUNK = ["VREF_LOW", "G1P", "G2P", "G3P", "G3N", "G2N", "G1N", "VREF_HIGH"]
-TRUNK_PITCH = 2.2
-TRUNK_Y = 104.0
+TRUNK_PITCH = 2.48
+TRUNK_Y = 103.02
 TRUNK_LEFT = CELL_W + 4.9
 UPPER_Y = 2 * (TRUNK_Y + (len(TRUNK) - 1) * TRUNK_PITCH / 2)
 
@@ -528,8 +541,12 @@ def trunk_y(net):
     return TRUNK_Y + TRUNK.index(net) * TRUNK_PITCH
 
 
+RISER_X = {}
+
+
 def riser(top, x, y, node):
-    wire(top, MET4, x, y, x, trunk_y(node), 0.4)
+    RISER_X.setdefault(node[:2], []).append(x)
+    wire(top, MET4, x, y, x, trunk_y(node), 0.3)
     via(top, x, trunk_y(node), 3, 4)
 
 
@@ -610,9 +627,11 @@ STACK_TOP = STACK_Y + (len(BANDS) - 1) * BAND_H + 29.8
 SPINE_X  = STACK_X - 3.5
 STACK_FLOOR = STACK_Y - 1.5
 # Metal added to each group link to even the nodes (array_cap bench at tt), um
-LINK_PAD = {"G1P": 0.0, "G1N": 0.0, "G2P": 8.0, "G2N": 8.0, "G3P": 25.0, "G3N": 22.0}
-LINK_X   = {"G1P": STACK_X - 5.0, "G1N": STACK_X - 6.0, "G2P": STACK_X - 7.0,
-            "G2N": STACK_X - 8.0, "G3P": STACK_X - 9.0, "G3N": STACK_X - 10.0}
+LINK_PAD = {"G1P": 0.0, "G1N": 0.0, "G2P": 0.0, "G2N": 0.0, "G3P": 0.0, "G3N": 0.0}
+# Links alternate between those that rise to G2 and G3 and those that drop to
+# G1, so no two links of the same direction run side by side nearer than 3 um.
+LINK_X   = {"G2P": STACK_X - 5.0, "G3N": STACK_X - 6.5, "G1P": STACK_X - 8.0,
+            "G3P": STACK_X - 9.5, "G1N": STACK_X - 11.0, "G2N": STACK_X - 12.5}
 
 
 class Rows:
@@ -634,12 +653,16 @@ def cap_line_x(k, side):
     return STACK_X + k * SLOT_W + (4.5 if side == "P" else 6.2)
 
 
-# One transmission gate in the slot at x, its far terminal up to met4
+# One transmission gate in the slot at x, its far terminal up to met4. The
+# drains face the strip and the gates sit on the far side of each device, so
+# only drain metal runs along the strip. Returns the gate heights.
 def tgate(top, x, kind, side, rows):
     if kind == "dump":
-        nmos, pmos = mos("nfet_01v8_lvt", 4, 0.15, 1), mos("pfet_01v8_lvt", 8, 0.35, 2)
+        nmos = mos("nfet_01v8_lvt", 4, 0.15, 1, gate_low=True)
+        pmos = mos("pfet_01v8_lvt", 8, 0.35, 2, gate_low=True)
     else:
-        nmos, pmos = mos("nfet_01v8_lvt", 2, 0.15, 1), mos("pfet_01v8_lvt", 2, 0.35, 1)
+        nmos = mos("nfet_01v8_lvt", 2, 0.15, 1, gate_low=True)
+        pmos = mos("pfet_01v8_lvt", 2, 0.35, 1, gate_low=True)
     origin = x + 2.6
     if side == "P":
         n = Placed(top, nmos, origin, rows.np_top - nmos.finger, "R0")
@@ -655,17 +678,19 @@ def tgate(top, x, kind, side, rows):
         wire(top, MET1, gate_line, device.gate[1], device.gate[0], device.gate[1], 0.3)
         via(top, gate_line, device.gate[1], 1, 2)
 
-    # Far terminal
+    # Drains onto the strip, far terminal to the capacitor line
+    strip = rows.strip[side]
     for device in (n, p):
+        rect(top, MET1, device.drain[0][0], device.drain[0][1], device.drain[1][0], strip)
         y = device.source[0][1]
         wire(top, MET1, min(device.source[0][0], device.source[1][0]), y, line, y, 0.3)
         via(top, line, y, 1, 4)
+    return n.gate[1], p.gate[1]
 
 
-def control_lines(top, x, phase, rows):
-    for offset, net in ((0.6, phase), (1.4, phase + "B")):
-        low = rows.np_top + 0.32 if offset == 0.6 else rows.pp_bot - 0.32
-        high = rows.nn_bot - 0.32 if offset == 0.6 else rows.pn_top + 0.32
+def control_lines(top, x, phase, heights):
+    for offset, net, ys in ((0.6, phase, heights[0]), (1.4, phase + "B", heights[1])):
+        low, high = min(ys), max(ys)
         wire(top, MET2, x + offset, low, x + offset, high, 0.3)
         label(top, MET2, net, x + offset, (low + high) / 2)
 
@@ -674,11 +699,13 @@ def band(top, name):
     rows = band_rows(name)
     x0 = STACK_X
 
-    # Taps, all on the VREF spine left of the stack
-    for y, implant in ((rows.bottom + 0.5, NSDM), (rows.bottom + 2.3, PSDM), (rows.pp_bot + 5.25, NSDM),
-                       (rows.nn_bot + 5.2, PSDM), (rows.top - 1.0, NSDM)):
-        tap(top, x0 + 0.3, y - 0.145, x0 + BAND_END - 0.2, y + 0.145, implant)
-        wire(top, MET1, SPINE_X, y, x0 + 0.6, y, 0.29)
+    # Taps, all on the VREF spine left of the stack. The rail between the two
+    # PMOS rows is narrowed to clear the far terminals of the dump devices.
+    for y, implant, rail in ((rows.bottom + 0.5, NSDM, 0.29), (rows.bottom + 2.2, PSDM, 0.29),
+                             (rows.pp_bot + 5.25, NSDM, 0.23), (rows.nn_bot + 5.3, PSDM, 0.29),
+                             (rows.top - 1.0, NSDM, 0.29)):
+        tap(top, x0 + 0.3, y - 0.145, x0 + BAND_END - 0.2, y + 0.145, implant, rail)
+        wire(top, MET1, SPINE_X, y, x0 + 0.6, y, rail)
         via(top, SPINE_X, y, 1, 2)
 
     # Gates
@@ -688,9 +715,8 @@ def band(top, name):
         slots = [(f"{'R' if name == 'RD' else 'CL'}{k}", "steer") for k in range(6)]
     for j, (phase, kind) in enumerate(slots):
         x = x0 + j * SLOT_W
-        for side in "PN":
-            tgate(top, x, kind, side, rows)
-        control_lines(top, x, phase, rows)
+        nmos_gates, pmos_gates = zip(*(tgate(top, x, kind, side, rows) for side in "PN"))
+        control_lines(top, x, phase, (nmos_gates, pmos_gates))
 
     # Strips
     end = x0 + len(slots) * SLOT_W - 0.2
@@ -705,7 +731,7 @@ def band(top, name):
         else:
             start = LINK_X[name + side]
             label(top, MET1, name + side, x0 + 3.0, y)
-        rect(top, MET1, start - 0.23, y - 0.23, end, y + 0.23)
+        rect(top, MET1, start - 0.1, y - 0.1, end, y + 0.1)
 
 
 def switch_stack(top):
@@ -737,7 +763,7 @@ def switch_stack(top):
         strip = band_rows(node[:2]).strip[node[2]]
         sign = 1 if strip > trunk_y(node) else -1
         via(top, x, trunk_y(node), 2, 3)
-        wire(top, MET2, x, trunk_y(node), x, strip + sign * LINK_PAD[node], 0.3)
+        wire(top, MET2, x, trunk_y(node), x, strip + sign * LINK_PAD[node], 0.2)
         via(top, x, strip, 1, 2)
 
     # Capacitor lines and the shields between pairs
@@ -761,7 +787,7 @@ def trunk(top):
             start = -CELL_W + 1.0 if net == "VREF_LOW" else TRUNK_LEFT
             wire(top, MET3, start, y, SPINE_X, y, 0.4)
         else:
-            wire(top, MET3, TRUNK_LEFT, y, LINK_X[net], y, 0.3)
+            wire(top, MET3, min(RISER_X[net[:2]]) - 0.5, y, LINK_X[net], y, 0.3)
     label(top, MET3, "VREF", TRUNK_LEFT, trunk_y("VREF_HIGH"))
 
 
