@@ -510,7 +510,7 @@ steer gates are off, loses every group current to VREF over it, and passes
 only the carry of each node's charge to the pair that the node joins next.
 The carry is the part of the node's last voltage still on it when its dump
 ends, read on the group nodes in the model bench's block runs. The model's
-defaults are -0.012%, -0.023% and -0.043% for G1 to G3 and a gap of 1.80 ns
+defaults are -0.011%, -0.018% and -0.039% for G1 to G3 and a gap of 1.80 ns
 (``signoff sim signoff/rhitap.toml model --corner tt`` on the extracted
 array). The three are compared below at tt, from
 the rising CLK edge at the driver's pin (``signoff sim signoff/rhitap.toml

@@ -1502,13 +1502,14 @@ transistor figure is function_tt of the CI run of the README, section 1.
 
 The first two rows are the old fit applied to the same block runs.
 
-On the redrawn array of section 5.8, with its tail resistors and the 2.13 pF
-capacitors, the same bench reads 51.33 dB at tt, with carries of -0.012%,
--0.023% and -0.043% and node capacitances of 115.5 to 118.0 fF. The fit
+On the fourth drawing of the array in section 5.8, with its tail resistors
+and the 2.13 pF capacitors, the same bench reads 51.95 dB at tt, with
+carries of -0.011%, -0.018% and -0.039% and node capacitances of 107.0 to
+108.0 fF. The fit
 takes the capacitor as given and sets the scale of gm, cnode and cbus from
 it. With the fit's capacitor set to the 2.225 pF of the capacitor node at
 tt (array_cap bench), the model, which was given no capacitor and kept its
 own 2 pF, read 12.69 dB of gain and 50.37 dB. The capacitor is now passed to
 the model with the fitted parameters and checked like them, and the bench
-reads 11.91 dB and 51.33 dB, as it did with both at 2 pF. The model's
-defaults are this fit.
+read 11.91 dB and 51.33 dB on the third drawing, as it did with both at
+2 pF. The model's defaults are the fit on the fourth drawing.

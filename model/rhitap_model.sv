@@ -29,14 +29,14 @@ module rhitap_model (
 
     // Fit of the model bench at tt, written by model/characterise.py
     real cap         = 2.225e-12;   // integration capacitor, a side
-    real gap         = 1.79611e-09; // steer gates open, group currents to VREF
-    real cbus        = 3.70106e-14; // read bus and buffer input, a side
-    real buffer_gain = 0.978161;
-    real gm          [1:GROUPS] = '{4.48556e-05, 8.92099e-05, 0.000133462};
-    real cnode       [1:GROUPS] = '{1.16111e-13, 1.15464e-13, 1.17975e-13};
-    real gout        [1:GROUPS] = '{1.88428e-08, 4.23949e-08, 7.87049e-08};
-    real carry       [1:GROUPS] = '{-0.00011832, -0.000226773, -0.000431394};
-    real switch_gain [1:GROUPS] = '{1.00188, 1.00188, 1.00194};
+    real gap         = 1.79624e-09; // steer gates open, group currents to VREF
+    real cbus        = 3.47205e-14; // read bus and buffer input, a side
+    real buffer_gain = 0.978118;
+    real gm          [1:GROUPS] = '{4.47824e-05, 8.91577e-05, 0.000133449};
+    real cnode       [1:GROUPS] = '{1.07035e-13, 1.07605e-13, 1.08009e-13};
+    real gout        [1:GROUPS] = '{1.87233e-08, 4.20816e-08, 7.82055e-08};
+    real carry       [1:GROUPS] = '{-0.000106118, -0.000184943, -0.000392114};
+    real switch_gain [1:GROUPS] = '{1.00197, 1.00194, 1.00204};
 
     function automatic real plusarg(input string name, input real value);
         real given;
