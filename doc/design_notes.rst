@@ -1015,18 +1015,20 @@ charge delivered from the opening of a steer gate to the opening of its
 dump gate is lost. That time is the driver bench's bbm_start_ns plus gap_ns
 of section 3.11, interpolated between -20 and 85 C. The cell term is
 referred as before, by each group's own current noise and Gm over the same
-windows. The model was not checked against a whole-circuit run, because the
-drawn array does not yet carry the 19.7 kOhm tail resistors of the schematic
-cell while the bias block expects them, and the gain bench at tt read
--87.9 dB with the read bus near 0.29 V (``signoff sim signoff/rhitap.toml
-gain --corner tt --at temp=27``). For one G1 window into a cleared pair, the
-model predicts 67.84 mV from 100 mV, and the array_taps bench read
+windows. The sf and fs figures of the driver come from its bench at the
+crossed corners (``signoff sim benches/crossed.toml driver --corner
+sf_cold,fs_cold,sf_hot,fs_hot``). For one G1 window into a cleared pair,
+the model predicts 67.84 mV from 100 mV, and the array_taps bench read
 67.48 mV (``signoff sim signoff/rhitap.toml array_taps --corner tt``).
 
-The table below gives the run ``signoff sim signoff/rhitap.toml noise
---corner tt,ss_cold,ff_hot --samples 0 -j 2`` on the present extracted
-array, whose cells lack the tail resistors. The last row is the same bench
-before the change, on the same array.
+The first run of the new referral was made on an extraction whose cells
+lacked the tail resistors of section 1.11 while the bias block expected
+them, so its figures (57.2 to 59.6 nV/rtHz) stand for no circuit. The table
+below gives the run on the redrawn array of section 5.8, with the tail
+resistors and the 2.13 pF capacitors (``signoff sim signoff/rhitap.toml
+noise --corner tt,ss_cold,ff_hot --samples 0``). The CI run before the
+redraw read 52.1 to 54.2 nV/rtHz over the three corners with the old
+referral, the old cell and the old array.
 
 .. list-table::
    :header-rows: 1
@@ -1035,64 +1037,54 @@ before the change, on the same array.
      - tt
      - ss_cold
      - ff_hot
-   * - Pair capacitance, each side (fF)
-     - 2,044
-     - 2,288
-     - 1,813
-   * - Group nodes, each side (fF)
-     - 161.6 to 172.2
-     - 164.0 to 174.7
-     - 159.3 to 169.7
+   * - Pair capacitance, P and N (fF)
+     - 2,246 and 2,262
+     - 2,506 and 2,522
+     - 2,000 and 2,016
+   * - Group nodes, P and N sides driven apart (fF)
+     - 97.7 to 100.8
+     - 100.2 to 103.3
+     - 95.0 to 98.5
    * - On-time (ns)
      - 26.52
      - 25.76
      - 26.83
    * - Gm T / C, 2 pF (dB)
-     - 16.73
-     - 16.47
-     - 17.07
+     - 15.00
+     - 14.55
+     - 15.41
    * - Gain at the pair (dB)
-     - 14.13
-     - 12.81
-     - 15.40
+     - 12.45
+     - 10.89
+     - 13.87
    * - Cell term (nV/rtHz)
-     - 49.6
-     - 50.2
-     - 48.3
+     - 36.2
+     - 35.2
+     - 37.2
    * - Buffer term (nV/rtHz)
-     - 30.9
-     - 31.6
-     - 30.1
+     - 37.5
+     - 39.4
+     - 35.9
    * - kT/C term (nV/rtHz)
-     - 5.9
-     - 5.9
-     - 6.0
+     - 6.9
+     - 7.1
+     - 6.8
    * - Input-referred noise (nV/rtHz)
-     - 58.7
-     - 59.6
-     - 57.2
-   * - Before, through Gm T / C (nV/rtHz)
-     - 54.9
-     - 54.7
-     - 54.6
+     - 52.6
+     - 53.3
+     - 52.2
 
-The gain at the pair falls 2.6 dB short of Gm T / C at tt, 3.7 dB at
-ss_cold, where C is high and the gap long, and 1.7 dB at ff_hot. At tt the
-buffer term grows by 1.32, a little less than the 1.35 of the gain, because
-a white input weighs each window by the square of its weight. The cell term
-moves by 0.3% for the same reason. The figure misses the stretch figure
-of 50 nV/rtHz at every corner. The cell term is the largest, at 48.3 to
-50.2 nV/rtHz alone, and the buffer term of about 31 nV/rtHz must fall with
-it, so no cell change meets the figure by itself. The next lever is the
-follower's sampled noise into the ADC's 1 pF. On the schematic netlist,
-whose cells carry the tail resistors and whose nodes carry 43 fF without
-wiring, the bench reads 48.0 nV/rtHz at tt, with 36.0 from the cells, 31.2
-from the buffer and 6.1 from kT/C, and a gain at the pair of 14.05 dB
-against 15.06 dB of Gm T / C (``--corner tt --schematic``). The sf and fs figures of the
-driver come from its bench at the crossed corners (``signoff sim
-benches/crossed.toml driver --corner sf_cold,fs_cold,sf_hot,fs_hot``). The extra AC runs left the bench's cost at 30 to 35 CPU s
-a corner, before and after, when run by hand on one thread, most of it in
-reading the netlist.
+The gain at the pair falls 2.5 dB short of Gm T / C at tt, 3.7 dB at
+ss_cold, where C is high and the gap long, and 1.5 dB at ff_hot. The tail
+resistors take the cell term at ff_hot from 43.5 nV/rtHz (section 4.4) to
+37.2, but the larger capacitor and the gain at the pair raise the buffer
+term there from 35.0 to 35.9 nV/rtHz, and to 37.5 and 39.4 at tt and
+ss_cold, so the figure still misses the stretch figure of 50 at every
+corner. The buffer's sampled noise is now the largest term at tt and
+ss_cold, and no cell change meets the figure by itself. The next lever is
+the follower's sampled noise into the ADC's 1 pF. The extra AC runs left
+the bench's cost at 30 to 35 CPU s a corner, before and after, when run by
+hand on one thread, most of it in reading the netlist.
 
 5 Array layout
 ==============
