@@ -179,7 +179,7 @@ and driver rows also run at -20 C and 85 C at each corner.
 -----------
 
 The figures below are the worst over the corners of one run of ``.ci/run`` on
-a clean clone of commit e4f9aae, which runs ``signoff run signoff/rhitap.toml`` and ``signoff
+a clean clone of commit ead2fc1, which runs ``signoff run signoff/rhitap.toml`` and ``signoff
 run signoff/array.toml``. The netlist column says which view of the circuit
 made the figure. "Extracted" means the array from its drawn layout
 (capacitance only) with the bias, driver and buffer as schematic netlists.
@@ -203,110 +203,110 @@ sequencer after the OpenROAD flow at its slow and fast Liberty corners.
      - Bench
    * - Alias rejection, 0.5 MHz over 11.5 MHz (dB)
      - 40 min
-     - 46.67
+     - 49.93
      - ff_hot
      - extracted
      - alias
    * - Alias rejection at tt (dB)
      - 40 min
-     - 47.31
+     - 50.85
      - tt
      - extracted
      - alias
    * - Alias rejection, six mismatch samples (dB, stretch)
      - 46 min
-     - 47.32
+     - 50.15
      - tt
      - extracted
      - alias
    * - Tap ratio 2 error, test mode (%)
      - 1 max
-     - 0.085
-     - ss_cold
+     - 0.074
+     - ff_hot
      - extracted
      - taps
    * - Tap ratio 3 error, test mode (%)
      - 1 max
-     - 0.175
-     - ss_cold
+     - 0.146
+     - ff_hot
      - extracted
      - taps
    * - Tap ratio 2 error, ten mismatch samples (%)
      - 1 max
-     - 0.340
+     - 0.310
      - tt
      - extracted
      - taps
    * - Tap ratio 3 error, ten mismatch samples (%)
      - 1 max
-     - 0.297
+     - 0.290
      - tt
      - extracted
      - taps
    * - Tap ratio 3 error, array alone (%)
      - 1 max
-     - 0.295
-     - ss_cold
+     - 0.227
+     - ff_hot
      - extracted
      - array_taps
    * - IM3, 0.5 and 0.75 MHz at 25 mV peak each (dBc)
      - -45 max
-     - -53.77
+     - -56.87
      - ff_hot
      - extracted
      - im3
    * - Conversion gain at 0.5 MHz (dB)
      - 9 to 15
-     - 9.39 to 14.42
+     - 9.58 to 14.54
      - ss_cold 85 C, ff_hot -20 C
      - extracted
      - gain
    * - Conversion gain at tt and 27 C (dB)
      - 9 to 15
-     - 11.96
+     - 12.09
      - tt
      - extracted
      - gain
    * - Gain rise and fall against tt (dB)
      - 3 max
-     - 2.46 and 2.58
+     - 2.45 and 2.51
      - all
      - extracted
      - gain
    * - Common mode of the pair at readout (V)
      - 0.75 to 1.05
-     - 0.869 to 0.938
+     - 0.897 to 0.923
      - ff_hot, ss_cold
      - extracted
      - alias
    * - Buffer settling to 0.5% into 1 pF, pair at 0.75 to 1.05 V (ns)
      - 60 max
-     - 44.3
+     - 43.9
      - ss_cold
      - schematic
      - buffer
    * - Buffer loop phase margin, pair at 0.75 to 1.05 V (deg)
      - 45 min
-     - 61.1
+     - 61.2
      - tt
      - schematic
      - buffer
    * - Buffer output sink VDS over VDSAT at the lowest output (mV)
      - 0 min
-     - 24.3
+     - 23.7
      - ss_cold
      - schematic
      - buffer
    * - Total power (mW)
      - 0.6 max
-     - 0.410
+     - 0.411
      - tt
      - extracted, routed
      - power
    * - Input-referred noise at 0.5 MHz, .noise estimate (nV/rtHz, stretch)
      - 50 max
-     - 54.2 (missed)
-     - ff_hot
+     - 53.3 (missed)
+     - ss_cold
      - extracted
      - noise
    * - Gap of the dump gates (ns)
@@ -335,13 +335,13 @@ sequencer after the OpenROAD flow at its slow and fast Liberty corners.
      - sequencer
    * - Model alias rejection, block runs at tt (dB)
      - 40 min
-     - 49.11
+     - 51.95
      - tt
      - model
      - model
    * - Model against the transistors at tt (dB)
      - 3 max
-     - 1.80
+     - 1.10
      - tt
      - model
      - model, alias
@@ -369,7 +369,36 @@ estimate from ``.noise`` of the array with every group node held at VREF,
 because ngspice has no periodic noise analysis. The buffer and kT/C terms
 are referred to the input through the gain at the pair at each corner, with
 node dilution, the gap and the corner's C (design notes, section 4.15). It
-misses the stretch figure of 50 nV/rtHz.
+misses the stretch figure of 50 nV/rtHz. The table below gives its three
+terms in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (nV/rtHz)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cells
+     - 36.2
+     - 35.2
+     - 37.2
+   * - Buffer pair, sampled into 1 pF
+     - 37.5
+     - 39.4
+     - 35.9
+   * - kT/C of the pair
+     - 6.9
+     - 7.1
+     - 6.8
+   * - Total
+     - 52.6
+     - 53.3
+     - 52.2
+   * - Gain at the pair (dB)
+     - 12.45
+     - 10.89
+     - 13.87
 
 4.2 Frequency response
 ----------------------
@@ -406,82 +435,89 @@ spec/values.csv).
 The read buffer is shown with the capacitor pair at 0.75, 0.9 and 1.05 V, the
 edges and middle of the output common-mode window, and with a step of 132 mV
 a side, from one pair at the level less 132 mV to the next at the level plus
-132 mV. That swing is the largest output of any bench, the two IM3 tones of
-25 mV peak at the greatest conversion gain of 14.42 dB. The table below gives
-the settling to 0.5% after the read gate changes, the buffer's gain at
-0.5 MHz and the margin of the output sink over its saturation edge at the
-lowest output (``signoff sim signoff/rhitap.toml buffer --corner
-tt,ss_cold,ff_hot``, schematic).
+132 mV. That swing was set by the two IM3 tones of 25 mV peak at the
+greatest conversion gain of the array before its redraw, 14.43 dB. The
+redrawn array's greatest gain of 14.54 dB gives 133.3 mV, so the bench's
+step is 1.3 mV short of the largest output (signoff/pending,
+buffer_step). The table below gives the settling to 0.5% after the read
+gate changes and the margin of the output sink over its saturation edge at
+the lowest output (``signoff run signoff/rhitap.toml`` in the CI run of
+section 4.1, buffer bench at tt, ss_cold and ff_hot, schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 18 18 18 18
+   :widths: 20 20 30 30
 
    * - Corner
      - Pair (V)
      - Settling (ns)
-     - Gain
      - Sink margin (mV)
-     - Phase margin (deg)
    * - tt
      - 0.75
-     - 40.4
-     - 0.982
-     - 75.5
-     - 61.1
+     - 40.1
+     - 75.0
    * - tt
      - 0.9
-     - 35.0
-     - 0.981
-     - 222
-     - 63.5
+     - 34.8
+     - 221.6
    * - tt
      - 1.05
-     - 34.4
-     - 0.980
-     - 369
-     - 65.3
+     - 34.2
+     - 368.1
    * - ss_cold
      - 0.75
-     - 44.3
-     - 0.980
-     - 24.3
-     - 61.5
+     - 43.9
+     - 23.7
    * - ss_cold
      - 0.9
-     - 41.1
+     - 40.7
+     - 169.9
+   * - ss_cold
+     - 1.05
+     - 40.0
+     - 316.4
+   * - ff_hot
+     - 0.75
+     - 34.2
+     - 133.1
+   * - ff_hot
+     - 0.9
+     - 33.0
+     - 279.3
+   * - ff_hot
+     - 1.05
+     - 32.1
+     - 425.7
+
+The buffer's gain at 0.5 MHz at the two ends of the window and the least
+phase margin of its loop over the three levels are given below for the
+same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Gain, pair at 0.75 V
+     - Gain, pair at 1.05 V
+     - Least phase margin (deg)
+   * - tt
+     - 0.981
      - 0.980
-     - 170
      - 61.2
    * - ss_cold
-     - 1.05
-     - 40.4
-     - 0.979
-     - 317
-     - 64.2
-   * - ff_hot
-     - 0.75
-     - 34.4
-     - 0.981
-     - 133
-     - 63.5
-   * - ff_hot
-     - 0.9
-     - 33.1
-     - 0.981
-     - 280
-     - 64.7
-   * - ff_hot
-     - 1.05
-     - 32.3
      - 0.980
-     - 426
-     - 66.4
+     - 0.979
+     - 61.2
+   * - ff_hot
+     - 0.981
+     - 0.980
+     - 63.4
 
 The step at ss_cold with the pair at 0.75 V, the slowest case, is plotted
-below (generated by doc/plots/plot_buffer.py from ``signoff sim
-signoff/rhitap.toml buffer --corner ss_cold``). The falling side settles to
-0.5% in 44.3 ns of the 67.2 ns that the ADC has (section 5.3).
+below (generated by doc/plots/plot_buffer.py from the same run). The
+falling side settles to 0.5% in 43.9 ns of the 67.2 ns that the ADC has
+(section 5.3).
 
 .. image:: rhitap_buffer_step.png
 
@@ -630,8 +666,8 @@ its own.
 ========
 
 The transconductor array, the six capacitor pairs and their steer, dump,
-read and clear gates are drawn as one array of 295.9 um by 360.8 um
-(106,755 um2) by layout/rhitap_array.py. The twelve cells sit in two rows of
+read and clear gates are drawn as one array of 295.9 um by 359.8 um
+(106,459 um2) by layout/rhitap_array.py. The twelve cells sit in two rows of
 six columns, 3 2 3 1 2 3 below and 3 2 1 3 2 3 above, so every group has its
 centroid at the middle. The upper row is mirrored, and the outputs of both
 rows face a trunk of six group lines between them, ordered G1P, G2P, G3P,
@@ -649,8 +685,8 @@ trunk, so a group node is its trunk line, its link and its strip. The far side
 of every gate climbs to a met4 line of its capacitor node, with a VREF line
 between pairs. These lines run up through the stack to a bus above the rows,
 where every capacitor node has a line the whole width of the bus, and each top
-plate takes a riser of the same shape from it. The capacitors are 33 um
-squares.
+plate takes a riser of the same shape from it. The capacitors are 32.5 um
+squares of 2.13 pF.
 
 The array_cap bench gives the figures below on the extraction at tt
 (``signoff sim signoff/rhitap.toml array_cap --corner tt --samples 0``).
@@ -669,16 +705,16 @@ The group nodes are over the 80 fF aimed at (Rhitap design notes, section
    * - Largest P to N difference (fF)
      - 1.60
    * - Largest node against the capacitor node CAP0P (%)
-     - 4.28
+     - 4.40
    * - Capacitor node CAP0P (fF)
-     - 2291.2
+     - 2225.4
    * - Worst coupling between neighbouring pairs (fF, % of CAP0P)
-     - 1.54, 0.067
+     - 1.54, 0.069
 
 The array has zero DRC errors in KLayout's and Magic's decks and matches its
-schematic in netgen, and tap ratio 3 on the extracted array alone is 0.172%,
-0.008% and 0.220% off at tt, ss_cold and ff_hot (``signoff run
-signoff/array.toml``). The bias, driver, buffer and sequencer are not drawn
+schematic in netgen, and tap ratio 3 on the extracted array alone is 0.178%,
+0.003% and 0.227% off at tt, ss_cold and ff_hot (``signoff run
+signoff/array.toml`` in the CI run of section 4.1). The bias, driver, buffer and sequencer are not drawn
 with the array. The sequencer is placed and routed on its own by the OpenROAD
 flow in flow/ on sky130hd, in 68.2 um by 68.2 um with 1,757 um2 of cells
 (24 flops, 51% utilisation). The picture below is generated by

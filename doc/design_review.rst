@@ -267,8 +267,9 @@ for that cost. Its findings are below.
      - Common mode into differential
      - A channel order in which each N line has the neighbours of its P line,
        with the next drawing of the array.
-     - Open, on signoff/pending under the project's targets
-       (pn_node_difference).
+     - The array_cap bench on the redrawn array reads the P and N nodes
+       within 1.6 fF at tt (design notes, section 5.8), and the row left the
+       pending list.
    * - V4
      - One CI run cost 736 CPU minutes of ngspice, 107 to 117 minutes of wall
        time on 8 cores against a limit of 120.
@@ -340,7 +341,9 @@ nodes and its noise. Its findings are below.
        datasheet gives the model's defaults from that fit.
      - The separating run of the design notes, section 6.12, and the model
        bench, which stops when the model does not print back a fitted
-       parameter (tests in the characterisation suite).
+       parameter or the capacitor (tests in the characterisation suite).
+       The refitted model reads 51.95 dB against 50.85 dB on the
+       transistors at tt in the CI run.
    * - W2
      - README section 1 said the whole-circuit rows take the sequencer as a
        schematic netlist.
@@ -355,7 +358,9 @@ nodes and its noise. Its findings are below.
      - Blocks the gain row
      - The redraw and a capacitor of 32.5 um (2.13 pF, about 2.22 pF on the
        node at tt) land together.
-     - The gain rows at every corner at -20 and 85 C.
+     - The gain rows at every corner at -20 and 85 C, 9.58 to 14.54 dB in
+       the CI run of the README, section 1, 0.58 and 0.46 dB inside the
+       limits.
    * - R21
      - The noise bench referred the buffer and kT/C terms through Gm T / C
        of an ideal 2 pF.
@@ -363,8 +368,8 @@ nodes and its noise. Its findings are below.
      - The bench refers them through the gain at the pair from a charge
        model on the capacitances it probes at each corner, and prints the
        cell, buffer and kT/C terms (design notes, section 4.15).
-     - The noise rows, and known-answer tests in which the gain at the pair
-       and Gm T / C differ.
+     - The noise rows, 52.2 to 53.3 nV/rtHz in the CI run, and known-answer
+       tests in which the gain at the pair and Gm T / C differ.
    * - R22
      - Re-centring the gain with the cell resistor would give back the
        cell's noise.
@@ -464,7 +469,10 @@ R3, extracted. The group nodes extract at 148.2 to 148.7 fF (P side) and
 4 fF of the finding. Every N node is
 about 9 fF heavier than its P node, which is common to the three groups and
 so no tap error. The nodes are 7.8% of C against the 3% budget, which costs
-the 1.7 dB of gain of the design notes, section 1.9.
+the 1.7 dB of gain of the design notes, section 1.9. The redrawn array of
+the design notes, section 5.8, carries 95.9 to 98.0 fF on its group nodes at
+tt, with the groups within 2.1 fF and P and N within 1.6 fF
+(``signoff sim signoff/rhitap.toml array_cap --corner tt``).
 
 The model and the flow then cover R11 and S1.
 
@@ -476,9 +484,11 @@ read 48.34 dB against the 47.48 dB of the transistors (function_tt) with the
 flop driver, so the goal model_agreement_db was 0.86 dB against 3. With the
 node capacitances set to 0 the model read 53.41 dB, which is the loss the
 finding foresaw. With the latch driver, in the CI run of the README,
-section 1, it reads 49.11 dB against 47.31 dB, 1.80 dB apart. With the carry
-read on the group nodes (design notes, section 6.12) the same bench reads
-47.15 dB at tt, 0.16 dB from the transistors.
+section 1, it read 49.11 dB against 47.31 dB, 1.80 dB apart. With the carry
+read on the group nodes (design notes, section 6.12) the same bench read
+47.15 dB at tt, 0.16 dB from the transistors. On the redrawn array, in the
+CI run of the README, section 1, it reads 51.95 dB against 50.85 dB, 1.10 dB
+apart.
 
 S1. ``signoff sim signoff/rhitap.toml flow`` routes the sequencer through the
 stock OpenROAD flow on sky130hd at the slow and fast Liberty corners with a

@@ -28,7 +28,7 @@ response, is [doc/datasheet.rst](doc/datasheet.rst).
 
 The table below is signoff's spec/table.md from `signoff run
 signoff/rhitap.toml` in one run of `.ci/run` on a clean clone of commit
-e4f9aae, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+ead2fc1, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The Where
 column gives the corner of the worst figure. The gain and driver rows run at
 -20 C and 85 C at each corner, and the mismatch rows at tt with fixed seeds.
@@ -50,21 +50,21 @@ any block of a run is a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical, 0.5 MHz over its 11.5 MHz alias | at least 40 | 47.306 | dB | tt | 47.306 | 47.306 | met on the schematic |
-| Output at 0.5 MHz from 11.5 MHz, below that from 0.5 MHz, untrimmed | at least 40 | 46.673 | dB | ff_hot | 46.673 | 47.496 | met on the schematic |
-| Alias rejection under mismatch at typical (stretch) | at least 46 | 47.316 | dB | tt sample 2 | 47.316 | 47.943 | met on the schematic (stretch) |
-| Tap ratio 2 against ideal, test mode, untrimmed | at most 1 | 0.085069 | % | ss_cold | 0.0094333 | 0.085069 | met on the schematic |
-| Tap ratio 3 against ideal, test mode, untrimmed | at most 1 | 0.1753 | % | ss_cold | 0.091556 | 0.1753 | met on the schematic |
-| Tap ratio 2 against ideal, mismatch run | at most 1 | 0.33982 | % | tt sample 5 | 0.013265 | 0.33982 | met on the schematic |
-| Tap ratio 3 against ideal, mismatch run | at most 1 | 0.29705 | % | tt sample 4 | 0.026709 | 0.29705 | met on the schematic |
-| IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -53.772 | dBc | ff_hot | -59.911 | -53.772 | met on the schematic |
-| Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 9.3871 | dB | ss_cold temp=85 | 9.3871 | 14.424 | met on the schematic |
-| Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.93829 | V | ss_cold | 0.86851 | 0.93829 | met on the schematic |
-| Buffer settling to 0.5% into 1 pF | at most 60 | 44.297 | ns | ss_cold | 34.37 | 44.297 | met on the schematic |
-| Phase margin of the buffer loop | at least 45 | 61.135 | deg | tt | 61.135 | 63.459 | met on the schematic |
-| Total power, sequencer included | at most 0.6 | 0.40973 | mW | tt | 0.40973 | 0.40973 | met on the schematic |
-| Input-referred noise at 0.5 MHz, .noise estimate (stretch) | at most 50 | 54.181 | nV/rtHz | ff_hot | 52.1 | 54.181 | missed on the schematic (stretch) |
-| Model alias rejection from block runs at typical | at least 40 | 49.105 | dB | tt | 49.105 | 49.105 | met on the schematic |
+| Whole circuit at typical, 0.5 MHz over its 11.5 MHz alias | at least 40 | 50.852 | dB | tt | 50.852 | 50.852 | met on the schematic |
+| Output at 0.5 MHz from 11.5 MHz, below that from 0.5 MHz, untrimmed | at least 40 | 49.928 | dB | ff_hot | 49.928 | 53.227 | met on the schematic |
+| Alias rejection under mismatch at typical (stretch) | at least 46 | 50.148 | dB | tt sample 1 | 50.148 | 51.189 | met on the schematic (stretch) |
+| Tap ratio 2 against ideal, test mode, untrimmed | at most 1 | 0.074266 | % | ff_hot | 0.016283 | 0.074266 | met on the schematic |
+| Tap ratio 3 against ideal, test mode, untrimmed | at most 1 | 0.1457 | % | ff_hot | 0.11782 | 0.1457 | met on the schematic |
+| Tap ratio 2 against ideal, mismatch run | at most 1 | 0.31049 | % | tt sample 8 | 0.046408 | 0.31049 | met on the schematic |
+| Tap ratio 3 against ideal, mismatch run | at most 1 | 0.29005 | % | tt sample 8 | 0.018696 | 0.29005 | met on the schematic |
+| IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -56.87 | dBc | ff_hot | -64.697 | -56.87 | met on the schematic |
+| Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 14.536 | dB | ff_hot temp=-20 | 9.5793 | 14.536 | met on the schematic |
+| Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.92308 | V | ss_cold | 0.89726 | 0.92308 | met on the schematic |
+| Buffer settling to 0.5% into 1 pF | at most 60 | 43.882 | ns | ss_cold | 34.241 | 43.882 | met on the schematic |
+| Phase margin of the buffer loop | at least 45 | 61.168 | deg | tt | 61.168 | 63.45 | met on the schematic |
+| Total power, sequencer included | at most 0.6 | 0.411 | mW | tt | 0.411 | 0.411 | met on the schematic |
+| Input-referred noise at 0.5 MHz, .noise estimate (stretch) | at most 50 | 53.326 | nV/rtHz | ss_cold | 52.178 | 53.326 | missed on the schematic (stretch) |
+| Model alias rejection from block runs at typical | at least 40 | 51.953 | dB | tt | 51.953 | 51.953 | met on the schematic |
 | Self-checking sequencer bench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations of the sequencer layout | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -79,22 +79,22 @@ any block of a run is a schematic.
 | Read gate open before the clear gate closes | at least 0 | 0.436 | ns | ff_hot temp=-20 | 0.436 | 1.1592 | met on the schematic |
 | Held read, clear and dump gate lines leaving their rail by 10% of VDD | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
 | Driver, latches and switch gates over three windows | at most 100 | 86.463 | uW | tt temp=85 | 82.163 | 86.463 | met on the schematic |
-| Buffer settling to 0.5% with the pair at 0.75 V | at most 60 | 44.297 | ns | ss_cold | 34.37 | 44.297 | met on the schematic |
-| Buffer settling to 0.5% with the pair at 0.9 V | at most 60 | 41.142 | ns | ss_cold | 33.108 | 41.142 | met on the schematic |
-| Buffer settling to 0.5% with the pair at 1.05 V | at most 60 | 40.375 | ns | ss_cold | 32.27 | 40.375 | met on the schematic |
-| Output sink VDS over VDSAT at the lowest output, pair at 0.75 V | at least 0 | 24.294 | mV | ss_cold | 24.294 | 133.36 | met on the schematic |
-| Output sink VDS over VDSAT at the lowest output, pair at 0.9 V | at least 0 | 170.48 | mV | ss_cold | 170.48 | 279.56 | met on the schematic |
-| Output sink VDS over VDSAT at the lowest output, pair at 1.05 V | at least 0 | 317.05 | mV | ss_cold | 317.05 | 425.95 | met on the schematic |
+| Buffer settling to 0.5% with the pair at 0.75 V | at most 60 | 43.882 | ns | ss_cold | 34.241 | 43.882 | met on the schematic |
+| Buffer settling to 0.5% with the pair at 0.9 V | at most 60 | 40.735 | ns | ss_cold | 32.983 | 40.735 | met on the schematic |
+| Buffer settling to 0.5% with the pair at 1.05 V | at most 60 | 39.981 | ns | ss_cold | 32.15 | 39.981 | met on the schematic |
+| Output sink VDS over VDSAT at the lowest output, pair at 0.75 V | at least 0 | 23.695 | mV | ss_cold | 23.695 | 133.06 | met on the schematic |
+| Output sink VDS over VDSAT at the lowest output, pair at 0.9 V | at least 0 | 169.86 | mV | ss_cold | 169.86 | 279.26 | met on the schematic |
+| Output sink VDS over VDSAT at the lowest output, pair at 1.05 V | at least 0 | 316.44 | mV | ss_cold | 316.44 | 425.66 | met on the schematic |
 | One destination per group in every window | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | SAMPLE falls once every three windows | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Least conversion gain at 0.5 MHz over the temperature range | at least 9 | 9.3871 | dB | ss_cold temp=85 | 9.3871 | 14.424 | met on the schematic |
-| Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.424 | dB | ff_hot temp=-20 | 9.3871 | 14.424 | met on the schematic |
-| Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 11.964 | dB | tt | 11.964 | 11.964 | met on the schematic |
+| Least conversion gain at 0.5 MHz over the temperature range | at least 9 | 9.5793 | dB | ss_cold temp=85 | 9.5793 | 14.536 | met on the schematic |
+| Greatest conversion gain at 0.5 MHz over the temperature range | at most 15 | 14.536 | dB | ff_hot temp=-20 | 9.5793 | 14.536 | met on the schematic |
+| Conversion gain at 0.5 MHz at tt and 27 C | at least 9, at most 15 | 12.09 | dB | tt | 12.09 | 12.09 | met on the schematic |
 
 That run of `signoff run signoff/rhitap.toml` ended SIGNOFF PASS. The goals
-read model_agreement_db 1.80 dB, gain_rise_db 2.46 dB and gain_fall_db
-2.58 dB against 3 dB each. Each of the four planted faults failed its row:
-the buffer's shunt device (stability 17.2 deg at ss_cold, settling 73.1 ns
+read model_agreement_db 1.10 dB, gain_rise_db 2.45 dB and gain_fall_db
+2.51 dB against 3 dB each. Each of the four planted faults failed its row:
+the buffer's shunt device (stability 17.2 deg at ss_cold, settling 72.5 ns
 at ff_hot), a test select decoded from the wrong bit in the sequencer (746
 failures of the logic bench) and one G3 cell drawn on the G2 lines (model
 alias rejection 21.6 dB). The noise figure, an estimate from .noise because
@@ -104,7 +104,7 @@ nV/rtHz and is on signoff/pending.
 `signoff run signoff/array.toml` ends SIGNOFF PASS in the same CI run: zero
 DRC errors in KLayout's and Magic's decks, an LVS match in netgen, the
 planted layout fault caught by LVS, and tap ratio 3 on the extracted array
-alone at most 0.295% off at every corner (ss_cold worst).
+alone at most 0.227% off at every corner (ff_hot worst).
 
 ## 2 Use
 
