@@ -266,6 +266,19 @@ Settling is 44.3 ns there and the phase margin 61.1 degrees or more at every
 corner and level (``signoff sim signoff/rhitap.toml buffer --corner
 tt,ss_cold,ff_hot``), with the currents and the power unchanged.
 
+2.9 Buffer step behind the redrawn array's gain
+-----------------------------------------------
+
+The buffer bench steps the pair by 132 mV a side, the output of the two
+25 mV IM3 tones at the greatest gain of the array before its redraw
+(14.43 dB). The redrawn array reads 14.54 dB at ff_hot and -20 C in the CI
+run of the README, section 1, which gives 133.3 mV, so the step fell 1.3 mV
+short. A copy of the bench at 134 mV read 44.4 ns of settling at ss_cold,
+21.8 mV of sink margin at ss_cold and 61.2 deg of phase margin at tt
+(``signoff sim`` of the copy at tt, ss_cold and ff_hot), against 43.9 ns,
+23.7 mV and 61.2 deg at 132 mV in the CI run. The bench takes 134 mV in the
+next CI run.
+
 3 Sequencer and drivers
 =======================
 
