@@ -438,8 +438,8 @@ a side, from one pair at the level less 132 mV to the next at the level plus
 132 mV. That swing was set by the two IM3 tones of 25 mV peak at the
 greatest conversion gain of the array before its redraw, 14.43 dB. The
 redrawn array's greatest gain of 14.54 dB gives 133.3 mV, so the bench's
-step is 1.3 mV short of the largest output (signoff/pending,
-buffer_step). The table below gives the settling to 0.5% after the read
+step is 1.3 mV short of the largest output, and its pairs are 2.0 pF
+against the array's 2.13 pF (signoff/pending, buffer_step). The table below gives the settling to 0.5% after the read
 gate changes and the margin of the output sink over its saturation edge at
 the lowest output (``signoff run signoff/rhitap.toml`` in the CI run of
 section 4.1, buffer bench at tt, ss_cold and ff_hot, schematic).

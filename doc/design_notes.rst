@@ -273,11 +273,13 @@ The buffer bench steps the pair by 132 mV a side, the output of the two
 25 mV IM3 tones at the greatest gain of the array before its redraw
 (14.43 dB). The redrawn array reads 14.54 dB at ff_hot and -20 C in the CI
 run of the README, section 1, which gives 133.3 mV, so the step fell 1.3 mV
-short. A copy of the bench at 134 mV read 44.4 ns of settling at ss_cold,
-21.8 mV of sink margin at ss_cold and 61.2 deg of phase margin at tt
-(``signoff sim`` of the copy at tt, ss_cold and ff_hot), against 43.9 ns,
-23.7 mV and 61.2 deg at 132 mV in the CI run. The bench takes 134 mV in the
-next CI run.
+short. Its two pairs are also still 31.6 um squares (2.0 pF) against the
+32.5 um of the redrawn array. A copy of the bench at 134 mV read 44.4 ns of
+settling at ss_cold, 21.8 mV of sink margin at ss_cold and 61.2 deg of
+phase margin at tt, and with 32.5 um pairs as well 44.5 ns, 21.7 mV and
+61.1 deg (``signoff sim`` of each copy at tt, ss_cold and ff_hot), against
+43.9 ns, 23.7 mV and 61.2 deg at 132 mV in the CI run. The bench takes both
+in the next CI run.
 
 3 Sequencer and drivers
 =======================
@@ -1098,6 +1100,23 @@ ss_cold, and no cell change meets the figure by itself. The next lever is
 the follower's sampled noise into the ADC's 1 pF. The extra AC runs left
 the bench's cost at 30 to 35 CPU s a corner, before and after, when run by
 hand on one thread, most of it in reading the netlist.
+
+4.16 CI time with the redrawn array
+-----------------------------------
+
+One CI run of the redrawn array took 239 ngspice CPU minutes and 41 minutes
+of wall time on 8 cores (README, section 5), against 227 and 39 before it.
+The alias bench grew from 86.8 to 93.7 CPU minutes, taps from 48.7 to 51.5,
+gain from 26.7 to 30.2 and IM3 from 26.1 to 27.6. The 0.8 us alias deck at
+tt, cut from the alias deck with ``rusage all`` and run side by side on the
+tree before the redraw and on the redrawn one (``signoff sim`` of each copy
+at tt), took 2,218 and 2,222 accepted time points, 108.5 and 115.9 CPU s,
+and 5,743 and 5,861 circuit equations. The step is unchanged, and each point
+costs about 7% more, from the 24 tail resistors of the array and the 5
+source resistors of the bias block (section 1.11) and the larger extraction.
+The yardstick read 36.45, 49.17 and 45.79 s in three runs on this machine
+while it was idle, against 45.71 s on the machine of the run before, so the
+run comes to 314 yardsticks on the last reading and 298 before.
 
 5 Array layout
 ==============

@@ -184,48 +184,54 @@ The repository is laid out as below.
 
 ## 5 Simulation time
 
-The run of `.ci/run` above took 39 minutes of wall time on 8 cores, alone on
+The run of `.ci/run` above took 41 minutes of wall time on 8 cores, alone on
 the machine, with both configurations run side by side, `make test` included
-(about 5 minutes). Its ngspice runs took 227 CPU minutes. The same run costs
+(about 5 minutes). Its ngspice runs took 239 CPU minutes. The same run costs
 about 1.9 times more CPU on one machine than on another, so the cost is also
 given in yardsticks: the CPU seconds over the least analysis time of three
 one-thread runs of a fixed ring of 21 sky130 inverters (Kit and tool notes,
-Comparing machines), which read 45.71 s on that machine while it was idle.
-The run comes to 298 yardsticks, against about 560 for the run of the latch
-driver before the deck settings of the design notes, sections 4.12 and 4.13.
-That meets the 368 CPU minutes and 60 minutes on 8 cores that halve the run
-of the flop driver (about 420 yardsticks), and misses the aim of 200 CPU
-minutes and 30 minutes (about 225 yardsticks), so the figure stays on
-signoff/pending (ci_cpu_minutes).
+Comparing machines). On this machine, idle, it read 36.45 s before the run
+and 49.17 s and 45.79 s after it, so the run comes to 314 yardsticks on the
+last reading and 292 to 394 over the three, against 298 for the run before
+the array was redrawn (227 CPU minutes with a yardstick of 45.71 s). The aim
+of 200 CPU minutes and 30 minutes where the flop driver was measured (about
+225 yardsticks) is missed, so the figure stays on signoff/pending
+(ci_cpu_minutes).
 
 The table below gives each bench's runs in that CI run. CPU minutes are the
 analysis time that ngspice prints in each run's log, the model bench's block
-runs included. Runs of a planted fault are counted with their bench.
+runs included, and yardsticks are taken at 45.79 s. Runs of a planted fault
+are counted with their bench.
 
 | Bench | Configuration | Runs | CPU minutes a run | CPU minutes in all | Yardsticks |
 |---|---|---|---|---|---|
-| alias | rhitap | 9 | 9.3 to 10.0 | 86.8 | 113.9 |
-| taps | rhitap | 13 | 3.5 to 3.9 | 48.7 | 63.9 |
-| gain | rhitap | 7 | 3.3 to 5.0 | 26.7 | 35.1 |
-| im3 | rhitap | 3 | 8.4 to 8.9 | 26.1 | 34.2 |
-| model, with its fault | rhitap | 4 | 2.2 to 2.6 | 9.7 | 12.7 |
-| sequencer | rhitap | 1 | 7.2 | 7.2 | 9.4 |
+| alias | rhitap | 9 | 10.1 to 10.6 | 93.7 | 122.8 |
+| taps | rhitap | 13 | 3.8 to 4.2 | 51.5 | 67.5 |
+| gain | rhitap | 7 | 3.5 to 5.2 | 30.2 | 39.6 |
+| im3 | rhitap | 3 | 8.9 to 9.6 | 27.6 | 36.2 |
+| model, with its fault | rhitap | 4 | 2.3 to 2.4 | 9.4 | 12.3 |
+| sequencer | rhitap | 1 | 7.3 | 7.3 | 9.6 |
 | power | rhitap | 1 | 7.1 | 7.1 | 9.3 |
-| buffer, with its two faults | rhitap | 9 | 0.6 to 0.8 | 6.0 | 7.8 |
-| driver | rhitap | 6 | 0.6 to 0.8 | 4.3 | 5.7 |
-| array_taps | array | 3 | 1.3 to 1.5 | 4.2 | 5.5 |
+| array_taps | array | 3 | 1.4 to 1.8 | 4.6 | 6.0 |
+| buffer, with its two faults | rhitap | 9 | 0.4 to 0.6 | 4.2 | 5.5 |
+| driver | rhitap | 6 | 0.5 to 0.7 | 3.5 | 4.6 |
 | noise | rhitap | 3 | 0.1 | 0.2 | 0.3 |
-| total | | 59 | | 227.0 | 297.9 |
+| total | | 59 | | 239.4 | 313.7 |
 
-The alias and taps benches take 60% of the total. The alias and IM3 records
-can't be shortened (Rhitap architecture, section 4), and the driver sets the
-time step of every whole-circuit run. Gathering the gap's events into fewer
-instants moved the time points by 2% or less (design notes, section 3.20),
-so the next savings must come from fewer driver devices, from the taps deck,
-whose tolerances moved its figures too far (section 4.12), and from an
-extraction with the wiring lumped per net. The logic and flow benches run
-no ngspice, and the build in `make test` runs the OpenROAD flow once more
-for the power bench's routed netlist, in under 3 minutes. Each bench's
-time-out in signoff/rhitap.toml and signoff/array.toml is at least twice
-its longest wall time in that run (alias 10.3 minutes, IM3 9.1, power 7.7,
-sequencer 7.5, gain 5.2, taps 4.1, model 3.2, array_taps 1.5).
+The alias, taps, gain and IM3 benches grew by 6 to 13% in CPU minutes
+against the run before the redraw. The 0.8 us alias deck at tt, run side by side on the
+tree before and after the redraw, took 2,218 and 2,222 accepted time points
+and 108.5 and 115.9 CPU s, so each point costs about 7% more. The circuit
+has 5,861 equations against 5,743, from the 29 tail and bias source
+resistors and the larger extraction of the redrawn array (design notes,
+section 4.16). The alias and taps benches take 61% of the total. The alias
+and IM3 records can't be shortened (Rhitap architecture, section 4), and the
+driver sets the time step of every whole-circuit run, so the next savings
+must come from fewer driver devices, from the taps deck, whose tolerances
+moved its figures too far (section 4.12), and from an extraction with the
+wiring lumped per net. The logic and flow benches run no ngspice, and the
+build in `make test` runs the OpenROAD flow once more for the power bench's
+routed netlist, in under 3 minutes. Each bench's time-out in
+signoff/rhitap.toml and signoff/array.toml is at least twice its longest
+wall time in that run (alias 10.9 minutes, IM3 9.7, power 7.6, sequencer
+7.5, gain 5.4, taps 4.4, model 2.9, array_taps 1.8).
