@@ -1303,6 +1303,49 @@ before it reaches the stack. An 80 fF node needs the stack beside the cells
 rather than beyond the dummy columns. Lighter steer gates would also do it,
 but section 5.4 found that they cost tap 3 its accuracy at ss_cold.
 
+5.9 Whole-circuit figures on the redrawn array
+----------------------------------------------
+
+The CI run of the README, section 1, ran every whole-circuit row on the
+fourth drawing of section 5.8 with the tail resistors and the 2.13 pF
+capacitors. The table below sets its figures against the CI run before the
+redraw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Redrawn
+   * - Alias rejection at tt, ss_cold and ff_hot (dB)
+     - 47.31, 47.50, 46.67
+     - 50.85, 53.23, 49.93
+   * - Alias rejection, six mismatch samples (dB)
+     - 47.32 to 47.94
+     - 50.15 to 51.19
+   * - IM3 at ff_hot, the worst corner (dBc)
+     - -53.77
+     - -56.87
+   * - Tap 2 and tap 3 errors at tt (%)
+     - 0.009, 0.092
+     - 0.025, 0.139
+   * - Tap 2 and tap 3 errors, worst corner (%)
+     - 0.085, 0.175
+     - 0.074, 0.146
+   * - Gain row (dB)
+     - 9.39 to 14.42
+     - 9.58 to 14.54
+
+The alias figure at tt comes near the 51 dB that a charge model of the
+schedule gives for an 80 fF node. At ss_cold it reads 0.2 dB above the
+53.0 dB of the ideal filter, which is no bound for the circuit, because the
+nodes' remaining dilution and the cells' output conductance move its zeros.
+No run separated which of them moves the zero near 12 MHz towards 11.5 MHz
+at that corner. IM3 improved by 3.1 dB, while the cell's own IM3 moved by
+0.3 dB or less (section 1.11), so the change lies in the array. No run
+separated its cause. The test-mode taps at tt moved the other way, by
+0.016% and 0.047%, and stay under 0.15% at every corner.
+
 6 Model, logic bench and flow
 =============================
 
