@@ -1097,7 +1097,12 @@ term there from 35.0 to 35.9 nV/rtHz, and to 37.5 and 39.4 at tt and
 ss_cold, so the figure still misses the stretch figure of 50 at every
 corner. The buffer's sampled noise is now the largest term at tt and
 ss_cold, and no cell change meets the figure by itself. The next lever is
-the follower's sampled noise into the ADC's 1 pF. The extra AC runs left
+the follower's sampled noise into the ADC's 1 pF. The gain bench read
+12.09 dB at tt and 27 C in the CI run of the README, section 1, 0.36 dB
+under the 12.45 dB that the model gives at the pair. The buffer's gain of
+0.981 (0.17 dB) and the read bus's share of the pair, about 35 fF of the
+model bench's fit against 2.25 pF (0.13 dB), account for all but 0.06 dB of
+it. The extra AC runs left
 the bench's cost at 30 to 35 CPU s a corner, before and after, when run by
 hand on one thread, most of it in reading the netlist.
 
