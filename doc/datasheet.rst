@@ -29,13 +29,13 @@ A sequencer in SystemVerilog makes the 33 switch phases from CLK. Clocked on
 the falling edge, it presents the phases of each window from the middle of
 the window before, and one latch per phase in the driver block passes them
 inside the gap after the rising edge that opens the window. In a dump pulse
-after every rising CLK edge (0.57 ns at ff_cold, 1.38 ns at ss_cold) the
-driver returns every group node to VREF, to within 4% of its offset. As the
-dump gates open, each node steps by up to 31 mV, about 22 mV of it common to
-every node at ff_cold, and carries that charge into the next pair as about
-1.5 mV of common mode (``signoff sim signoff/rhitap.toml array_gap --corner
-ss_cold`` and ``signoff sim benches/crossed.toml array_gap --corner
-ff_cold``, extracted array).
+after every rising CLK edge (0.58 ns at ff_cold, 1.48 ns at ss_cold) the
+driver returns every group node to VREF, to within 2.1% of its offset. As
+the dump gates open, each node steps by up to 72 mV, about 48 mV of it
+common to every node at ff_cold, and carries that charge into the next pair
+as about 2.1 mV of common mode (``signoff sim signoff/rhitap.toml array_gap
+--corner ss_cold`` and ``signoff sim benches/crossed.toml array_gap
+--corner ff_cold``, extracted array).
 
 The block diagram is shown below.
 

@@ -463,6 +463,12 @@ and N sides move apart in the ratio 1 to 2 to 3 of the groups. The common
 step joins the next pair as about 3 fC, 1.5 mV of common mode on its 2 pF. A reading at 10% or 50% of the gate swing already holds part of the
 step, which read 28 to 31% at the same corners.
 
+On the redrawn array of the design notes, section 5.8, the same two runs
+read dump pulses of 1.48 and 0.58 ns and a worst residue of 2.10% (G1 P side
+at ss_cold). The lighter nodes step further, by up to 54 mV at ss_cold and
+72 mV at ff_cold, about 48 mV of it common to the three groups at ff_cold,
+which joins the next pair as about 2.1 mV of common mode.
+
 R3, extracted. The group nodes extract at 148.2 to 148.7 fF (P side) and
 157.0 to 157.8 fF (N side) at ss_cold. The three groups agree within
 0.7 fF on the P side and 1.0 fF on the N side at every corner, against the
