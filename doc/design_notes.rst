@@ -59,7 +59,7 @@ the spread is now 0.31 fF or less (``signoff sim signoff/rhitap.toml
 array_cap --corner tt,ss_cold,ff_hot``).
 
 1.6 Conversion gain under the limit at ss and 85 C
--------------------------------------------------
+--------------------------------------------------
 
 The cell transconductance 1/(1/gm + R/2) of the gain budget (Rhitap
 architecture, section 4) leaves out the body effect of the input pair, and
@@ -128,7 +128,7 @@ the schematic no longer stands for the design. A floorplan with shorter
 group lines would restore the degeneration.
 
 1.10 Gap residue read inside the gate edges
-------------------------------------------
+-------------------------------------------
 
 Driven from the driver, the group nodes read 28 to 31% of their start offset
 at the end of the dump pulse when the end was taken at 10% of the dump gate's
@@ -1450,7 +1450,7 @@ and the repair adds the hold buffers. Hold slack is 0.148 ns at the fast
 corner (``signoff sim signoff/rhitap.toml flow``).
 
 6.9 SAMPLE checked against a window that moves with it
------------------------------------------------------
+------------------------------------------------------
 
 Once the sequencer moved to the falling edge, the logic bench read 1565
 failures, every one a rise of SAMPLE reported in the wrong window. At a
