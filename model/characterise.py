@@ -244,7 +244,6 @@ def dump_end(table, vdd):
 
 def node_rows(table, edges, means, ended):
     """Rows of the node carry fit, one an edge at which a group leaves a pair."""
-    time = column(table, "time")
     rows = {group: [] for group in GROUPS}
     for window in range(1, WINDOWS):
         instant = [edge(LEAD + window) + ended]
@@ -252,8 +251,7 @@ def node_rows(table, edges, means, ended):
             left = destination(window - 1, group)
             if left is None:
                 continue
-            residue = sample(time, column(table, f"v(xarray.g{group}p)"), instant)[0] \
-                - sample(time, column(table, f"v(xarray.g{group}n)"), instant)[0]
+            residue = differential(table, f"v(xarray.g{group}p)", f"v(xarray.g{group}n)", instant)[0]
             rows[group].append((edges[window][left], residue, means[window][2], means[window - 1][2]))
     return rows
 
