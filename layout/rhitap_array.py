@@ -626,8 +626,6 @@ STACK_Y  = (TRUNK_Y + (len(TRUNK) - 1) * TRUNK_PITCH / 2) - 14.55 - BAND_H
 STACK_TOP = STACK_Y + (len(BANDS) - 1) * BAND_H + 29.8
 SPINE_X  = STACK_X - 3.5
 STACK_FLOOR = STACK_Y - 1.5
-# Metal added to each group link to even the nodes (array_cap bench at tt), um
-LINK_PAD = {"G1P": 0.0, "G1N": 0.0, "G2P": 0.0, "G2N": 0.0, "G3P": 0.0, "G3N": 0.0}
 # Links alternate between those that rise to G2 and G3 and those that drop to
 # G1, so no two links of the same direction run side by side nearer than 3 um.
 LINK_X   = {"G2P": STACK_X - 5.0, "G3N": STACK_X - 6.5, "G1P": STACK_X - 8.0,
@@ -758,12 +756,11 @@ def switch_stack(top):
     for net in ("VREF_LOW", "VREF_HIGH"):
         via(top, SPINE_X, trunk_y(net), 2, 3)
 
-    # Group links, trunk to strip, with the padding of each node
+    # Group links, trunk to strip
     for node, x in LINK_X.items():
         strip = band_rows(node[:2]).strip[node[2]]
-        sign = 1 if strip > trunk_y(node) else -1
         via(top, x, trunk_y(node), 2, 3)
-        wire(top, MET2, x, trunk_y(node), x, strip + sign * LINK_PAD[node], 0.2)
+        wire(top, MET2, x, trunk_y(node), x, strip, 0.2)
         via(top, x, strip, 1, 2)
 
     # Capacitor lines and the shields between pairs
