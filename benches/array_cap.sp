@@ -100,9 +100,6 @@ alter @vprobe_g3n[acmag] = 0
 alter @vprobe_cap0p[acmag] = 1
 ac lin 1 10meg 10meg
 let c_cap0p_ff = -imag(i(vprobe_cap0p))/(2*pi*10e6)*1e15
-alter @vprobe_cap0p[acmag] = 0
-alter @vprobe_cap0p[acmag] = 1
-ac lin 1 10meg 10meg
 let cpl_0p_1p_ff = imag(i(vprobe_cap1p))/(2*pi*10e6)*1e15
 let cpl_0p_1n_ff = imag(i(vprobe_cap1n))/(2*pi*10e6)*1e15
 alter @vprobe_cap0p[acmag] = 0
@@ -159,26 +156,26 @@ let c_g2n_ff = ac4.c_g2n_ff
 let c_g3p_ff = ac5.c_g3p_ff
 let c_g3n_ff = ac6.c_g3n_ff
 let c_cap0p_ff = ac7.c_cap0p_ff
-let cpl_0p_1p_ff = ac8.cpl_0p_1p_ff
-let cpl_0p_1n_ff = ac8.cpl_0p_1n_ff
-let cpl_0n_1p_ff = ac9.cpl_0n_1p_ff
-let cpl_0n_1n_ff = ac9.cpl_0n_1n_ff
-let cpl_1p_2p_ff = ac10.cpl_1p_2p_ff
-let cpl_1p_2n_ff = ac10.cpl_1p_2n_ff
-let cpl_1n_2p_ff = ac11.cpl_1n_2p_ff
-let cpl_1n_2n_ff = ac11.cpl_1n_2n_ff
-let cpl_2p_3p_ff = ac12.cpl_2p_3p_ff
-let cpl_2p_3n_ff = ac12.cpl_2p_3n_ff
-let cpl_2n_3p_ff = ac13.cpl_2n_3p_ff
-let cpl_2n_3n_ff = ac13.cpl_2n_3n_ff
-let cpl_3p_4p_ff = ac14.cpl_3p_4p_ff
-let cpl_3p_4n_ff = ac14.cpl_3p_4n_ff
-let cpl_3n_4p_ff = ac15.cpl_3n_4p_ff
-let cpl_3n_4n_ff = ac15.cpl_3n_4n_ff
-let cpl_4p_5p_ff = ac16.cpl_4p_5p_ff
-let cpl_4p_5n_ff = ac16.cpl_4p_5n_ff
-let cpl_4n_5p_ff = ac17.cpl_4n_5p_ff
-let cpl_4n_5n_ff = ac17.cpl_4n_5n_ff
+let cpl_0p_1p_ff = ac7.cpl_0p_1p_ff
+let cpl_0p_1n_ff = ac7.cpl_0p_1n_ff
+let cpl_0n_1p_ff = ac8.cpl_0n_1p_ff
+let cpl_0n_1n_ff = ac8.cpl_0n_1n_ff
+let cpl_1p_2p_ff = ac9.cpl_1p_2p_ff
+let cpl_1p_2n_ff = ac9.cpl_1p_2n_ff
+let cpl_1n_2p_ff = ac10.cpl_1n_2p_ff
+let cpl_1n_2n_ff = ac10.cpl_1n_2n_ff
+let cpl_2p_3p_ff = ac11.cpl_2p_3p_ff
+let cpl_2p_3n_ff = ac11.cpl_2p_3n_ff
+let cpl_2n_3p_ff = ac12.cpl_2n_3p_ff
+let cpl_2n_3n_ff = ac12.cpl_2n_3n_ff
+let cpl_3p_4p_ff = ac13.cpl_3p_4p_ff
+let cpl_3p_4n_ff = ac13.cpl_3p_4n_ff
+let cpl_3n_4p_ff = ac14.cpl_3n_4p_ff
+let cpl_3n_4n_ff = ac14.cpl_3n_4n_ff
+let cpl_4p_5p_ff = ac15.cpl_4p_5p_ff
+let cpl_4p_5n_ff = ac15.cpl_4p_5n_ff
+let cpl_4n_5p_ff = ac16.cpl_4n_5p_ff
+let cpl_4n_5n_ff = ac16.cpl_4n_5n_ff
 let cpl_worst_ff = abs(cpl_0p_1p_ff)
 let cpl_worst_ff = (cpl_worst_ff + abs(cpl_0p_1n_ff) + abs(cpl_worst_ff - abs(cpl_0p_1n_ff)))/2
 let cpl_worst_ff = (cpl_worst_ff + abs(cpl_0n_1p_ff) + abs(cpl_worst_ff - abs(cpl_0n_1p_ff)))/2
