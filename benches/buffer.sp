@@ -8,11 +8,11 @@ Rhitap buffer: readout settling, loop phase margin and gain over the pair common
 .include ../ip/rhitap_buffer.spice
 
 * The pair sits at 0.75, 0.9 or 1.05 V, the edges of the output_cm row and its
-* middle, and swings 132 mV a side. That is the largest output of any bench:
+* middle, and swings 134 mV a side. That is the largest output of any bench:
 * the two 25 mV IM3 tones peak at 50 mV differential, and the greatest gain
-* of the gain bench (14.43 dB at ff_hot and -20 C) makes that 264 mV.
+* of the gain bench (14.54 dB at ff_hot and -20 C) makes that 267 mV.
 .param vref     = 0.9
-.param swing    = 132m
+.param swing    = 134m
 .param level_lo = {vref - 0.15}
 .param level_hi = {vref + 0.15}
 
@@ -50,10 +50,11 @@ rread_b   rdb0   rdb    500
 rread_bb  rdbb0  rdbb   500
 
 * ------------------------------------------------------------- read side ----
-* Two 2 pF pairs, their read gates, the bus, one buffer and the ADC's 1 pF.
+* Two pairs of the array's 2.13 pF, their read gates, the bus, one buffer and
+* the ADC's 1 pF.
 .subckt read_side vdd vss ib well rda rdab rdb rdbb sample sample_b pa pb bus out adc
-xpair_a   pa     vss    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xpair_b   pb     vss    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xpair_a   pa     vss    sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
+xpair_b   pb     vss    sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
 xgate_a   pa     bus    rda    rdab  well  rhitap_switch
 xgate_b   pb     bus    rdb    rdbb  well  rhitap_switch
 cbus      bus    vss    50f                                         $ estimated wire load, bus and four idle read gates
@@ -106,7 +107,7 @@ vsample_b sample_b 0    pwl(0 0 {t_hold} 0 {t_hold + 0.1n} {vdd} {t_track} {vdd}
 .subckt loop_stage vdd vss ib well level=0.9
 vlevel    src    vss    {level} ac 0
 rhold     src    pair   10meg
-xpair     pair   vss    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xpair     pair   vss    sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
 xgate     pair   bus    vdd    vss   well rhitap_switch
 cbus      bus    vss    50f                                         $ estimated wire load, bus and four idle read gates
 xbuf      vdd    vss    bus    out   force ib  rhitap_buffer

@@ -278,8 +278,8 @@ short. Its two pairs are also still 31.6 um squares (2.0 pF) against the
 settling at ss_cold, 21.8 mV of sink margin at ss_cold and 61.2 deg of
 phase margin at tt, and with 32.5 um pairs as well 44.5 ns, 21.7 mV and
 61.1 deg (``signoff sim`` of each copy at tt, ss_cold and ff_hot), against
-43.9 ns, 23.7 mV and 61.2 deg at 132 mV in the CI run. The bench takes both
-in the next CI run.
+43.9 ns, 23.7 mV and 61.2 deg at 132 mV in that CI run. The bench now
+steps 134 mV on 32.5 um pairs.
 
 3 Sequencer and drivers
 =======================
