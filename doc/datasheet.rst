@@ -433,13 +433,11 @@ spec/values.csv).
 ---------------
 
 The read buffer is shown with the capacitor pair at 0.75, 0.9 and 1.05 V, the
-edges and middle of the output common-mode window, and with a step of 132 mV
-a side, from one pair at the level less 132 mV to the next at the level plus
-132 mV. That swing was set by the two IM3 tones of 25 mV peak at the
-greatest conversion gain of the array before its redraw, 14.43 dB. The
-redrawn array's greatest gain of 14.54 dB gives 133.3 mV, so the bench's
-step is 1.3 mV short of the largest output, and its pairs are 2.0 pF
-against the array's 2.13 pF (signoff/pending, buffer_step). The table below gives the settling to 0.5% after the read
+edges and middle of the output common-mode window, and with a step of 134 mV
+a side, from one pair at the level less 134 mV to the next at the level plus
+134 mV, on pairs of the array's 2.13 pF. That swing is the largest output of
+any bench, the two IM3 tones of 25 mV peak at the greatest conversion gain
+of 14.54 dB. The table below gives the settling to 0.5% after the read
 gate changes and the margin of the output sink over its saturation edge at
 the lowest output (``signoff run signoff/rhitap.toml`` in the CI run of
 section 4.1, buffer bench at tt, ss_cold and ff_hot, schematic).

@@ -256,7 +256,8 @@ for that cost. Its findings are below.
        edge, and the falling step took 53.2 ns.
      - Output headroom unshown
      - The follower is four fingers of 4 um instead of one of 4 um. The
-       bench runs the pair at 0.75, 0.9 and 1.05 V with a 132 mV step.
+       bench runs the pair at 0.75, 0.9 and 1.05 V with a 132 mV step,
+       134 mV since the array was redrawn (design notes, section 2.9).
      - Rows buffer_settling_low, _middle and _high (60 ns) and
        buffer_sink_low, _middle and _high (above 0 mV) at every corner. The
        datasheet's pin table gives the ADC-side level per corner.
