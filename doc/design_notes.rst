@@ -1109,19 +1109,23 @@ hand on one thread, most of it in reading the netlist.
 4.16 CI time with the redrawn array
 -----------------------------------
 
-One CI run of the redrawn array took 239 ngspice CPU minutes and 41 minutes
-of wall time on 8 cores (README, section 5), against 227 and 39 before it.
-The alias bench grew from 86.8 to 93.7 CPU minutes, taps from 48.7 to 51.5,
-gain from 26.7 to 30.2 and IM3 from 26.1 to 27.6. The 0.8 us alias deck at
-tt, cut from the alias deck with ``rusage all`` and run side by side on the
-tree before the redraw and on the redrawn one (``signoff sim`` of each copy
-at tt), took 2,218 and 2,222 accepted time points, 108.5 and 115.9 CPU s,
-and 5,743 and 5,861 circuit equations. The step is unchanged, and each point
-costs about 7% more, from the 24 tail resistors of the array and the 5
-source resistors of the bias block (section 1.11) and the larger extraction.
-The yardstick read 36.45, 49.17 and 45.79 s in three runs on this machine
-while it was idle, against 45.71 s on the machine of the run before, so the
-run comes to 314 yardsticks on the last reading and 298 before.
+The final CI run of the redrawn array took 268 ngspice CPU minutes and 46
+minutes of wall time on 8 cores (README, section 5), and an earlier CI run
+of the same circuit on the same day, with the buffer bench's old step and
+pairs, took 239 and 41, against 227 and 39 before the redraw. In the
+earlier run the alias bench grew from 86.8 to 93.7 CPU minutes, taps from
+48.7 to 51.5, gain from 26.7 to 30.2 and IM3 from 26.1 to 27.6. The 0.8 us
+alias deck at tt, cut from the alias deck with ``rusage all`` and run side
+by side on the tree before the redraw and on the redrawn one (``signoff
+sim`` of each copy at tt), took 2,218 and 2,222 accepted time points, 108.5
+and 115.9 CPU s, and 5,743 and 5,861 circuit equations. The step is
+unchanged, and each point costs about 7% more, from the 24 tail resistors
+of the array and the 5 source resistors of the bias block (section 1.11)
+and the larger extraction. The 12% between the two CI runs of the same
+decks lies in the machine, whose yardstick read 36.45, 49.17, 45.79 and
+45.28 s in four idle runs that day, against 45.71 s for the run before the
+redraw. The final run comes to 355 yardsticks on the last reading, against
+298.
 
 5 Array layout
 ==============

@@ -28,7 +28,7 @@ response, is [doc/datasheet.rst](doc/datasheet.rst).
 
 The table below is signoff's spec/table.md from `signoff run
 signoff/rhitap.toml` in one run of `.ci/run` on a clean clone of commit
-ead2fc1, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+529196c, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The Where
 column gives the corner of the worst figure. The gain and driver rows run at
 -20 C and 85 C at each corner, and the mismatch rows at tt with fixed seeds.
@@ -60,8 +60,8 @@ any block of a run is a schematic.
 | IM3 of 0.5 and 0.75 MHz tones, 25 mV peak differential each | at most -45 | -56.87 | dBc | ff_hot | -64.697 | -56.87 | met on the schematic |
 | Conversion gain at 0.5 MHz, typical 12 dB | at least 9, at most 15 | 14.536 | dB | ff_hot temp=-20 | 9.5793 | 14.536 | met on the schematic |
 | Common mode of the capacitor pair at readout | at least 0.75, at most 1.05 | 0.92308 | V | ss_cold | 0.89726 | 0.92308 | met on the schematic |
-| Buffer settling to 0.5% into 1 pF | at most 60 | 43.882 | ns | ss_cold | 34.241 | 43.882 | met on the schematic |
-| Phase margin of the buffer loop | at least 45 | 61.168 | deg | tt | 61.168 | 63.45 | met on the schematic |
+| Buffer settling to 0.5% into 1 pF | at most 60 | 44.499 | ns | ss_cold | 34.613 | 44.499 | met on the schematic |
+| Phase margin of the buffer loop | at least 45 | 61.108 | deg | tt | 61.108 | 63.39 | met on the schematic |
 | Total power, sequencer included | at most 0.6 | 0.411 | mW | tt | 0.411 | 0.411 | met on the schematic |
 | Input-referred noise at 0.5 MHz, .noise estimate (stretch) | at most 50 | 53.326 | nV/rtHz | ss_cold | 52.178 | 53.326 | missed on the schematic (stretch) |
 | Model alias rejection from block runs at typical | at least 40 | 51.953 | dB | tt | 51.953 | 51.953 | met on the schematic |
@@ -79,12 +79,12 @@ any block of a run is a schematic.
 | Read gate open before the clear gate closes | at least 0 | 0.436 | ns | ff_hot temp=-20 | 0.436 | 1.1592 | met on the schematic |
 | Held read, clear and dump gate lines leaving their rail by 10% of VDD | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
 | Driver, latches and switch gates over three windows | at most 100 | 86.463 | uW | tt temp=85 | 82.163 | 86.463 | met on the schematic |
-| Buffer settling to 0.5% with the pair at 0.75 V | at most 60 | 43.882 | ns | ss_cold | 34.241 | 43.882 | met on the schematic |
-| Buffer settling to 0.5% with the pair at 0.9 V | at most 60 | 40.735 | ns | ss_cold | 32.983 | 40.735 | met on the schematic |
-| Buffer settling to 0.5% with the pair at 1.05 V | at most 60 | 39.981 | ns | ss_cold | 32.15 | 39.981 | met on the schematic |
-| Output sink VDS over VDSAT at the lowest output, pair at 0.75 V | at least 0 | 23.695 | mV | ss_cold | 23.695 | 133.06 | met on the schematic |
-| Output sink VDS over VDSAT at the lowest output, pair at 0.9 V | at least 0 | 169.86 | mV | ss_cold | 169.86 | 279.26 | met on the schematic |
-| Output sink VDS over VDSAT at the lowest output, pair at 1.05 V | at least 0 | 316.44 | mV | ss_cold | 316.44 | 425.66 | met on the schematic |
+| Buffer settling to 0.5% with the pair at 0.75 V | at most 60 | 44.499 | ns | ss_cold | 34.613 | 44.499 | met on the schematic |
+| Buffer settling to 0.5% with the pair at 0.9 V | at most 60 | 41.216 | ns | ss_cold | 33.356 | 41.216 | met on the schematic |
+| Buffer settling to 0.5% with the pair at 1.05 V | at most 60 | 40.437 | ns | ss_cold | 32.515 | 40.437 | met on the schematic |
+| Output sink VDS over VDSAT at the lowest output, pair at 0.75 V | at least 0 | 21.732 | mV | ss_cold | 21.732 | 131.06 | met on the schematic |
+| Output sink VDS over VDSAT at the lowest output, pair at 0.9 V | at least 0 | 167.88 | mV | ss_cold | 167.88 | 277.29 | met on the schematic |
+| Output sink VDS over VDSAT at the lowest output, pair at 1.05 V | at least 0 | 314.48 | mV | ss_cold | 314.48 | 423.73 | met on the schematic |
 | One destination per group in every window | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | SAMPLE falls once every three windows | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Least conversion gain at 0.5 MHz over the temperature range | at least 9 | 9.5793 | dB | ss_cold temp=85 | 9.5793 | 14.536 | met on the schematic |
@@ -94,7 +94,7 @@ any block of a run is a schematic.
 That run of `signoff run signoff/rhitap.toml` ended SIGNOFF PASS. The goals
 read model_agreement_db 1.10 dB, gain_rise_db 2.45 dB and gain_fall_db
 2.51 dB against 3 dB each. Each of the four planted faults failed its row:
-the buffer's shunt device (stability 17.2 deg at ss_cold, settling 72.5 ns
+the buffer's shunt device (stability 17.1 deg at ss_cold, settling 73.3 ns
 at ff_hot), a test select decoded from the wrong bit in the sequencer (746
 failures of the logic bench) and one G3 cell drawn on the G2 lines (model
 alias rejection 21.6 dB). The noise figure, an estimate from .noise because
@@ -184,54 +184,54 @@ The repository is laid out as below.
 
 ## 5 Simulation time
 
-The run of `.ci/run` above took 41 minutes of wall time on 8 cores, alone on
+The run of `.ci/run` above took 46 minutes of wall time on 8 cores, alone on
 the machine, with both configurations run side by side, `make test` included
-(about 5 minutes). Its ngspice runs took 239 CPU minutes. The same run costs
+(about 5 minutes). Its ngspice runs took 268 CPU minutes. The same run costs
 about 1.9 times more CPU on one machine than on another, so the cost is also
 given in yardsticks: the CPU seconds over the least analysis time of three
 one-thread runs of a fixed ring of 21 sky130 inverters (Kit and tool notes,
-Comparing machines). On this machine, idle, it read 36.45 s before the run
-and 49.17 s and 45.79 s after it, so the run comes to 314 yardsticks on the
-last reading and 292 to 394 over the three, against 298 for the run before
-the array was redrawn (227 CPU minutes with a yardstick of 45.71 s). The aim
-of 200 CPU minutes and 30 minutes where the flop driver was measured (about
-225 yardsticks) is missed, so the figure stays on signoff/pending
+Comparing machines), which read 45.28 s on this machine while it was idle
+after the run. The run comes to 355 yardsticks, against 298 for the run
+before the array was redrawn (227 CPU minutes with a yardstick of 45.71 s),
+and misses the aim of 200 CPU minutes and 30 minutes where the flop driver
+was measured (about 225 yardsticks), so the figure stays on signoff/pending
 (ci_cpu_minutes).
 
 The table below gives each bench's runs in that CI run. CPU minutes are the
 analysis time that ngspice prints in each run's log, the model bench's block
-runs included, and yardsticks are taken at 45.79 s. Runs of a planted fault
-are counted with their bench.
+runs included. Runs of a planted fault are counted with their bench.
 
 | Bench | Configuration | Runs | CPU minutes a run | CPU minutes in all | Yardsticks |
 |---|---|---|---|---|---|
-| alias | rhitap | 9 | 10.1 to 10.6 | 93.7 | 122.8 |
-| taps | rhitap | 13 | 3.8 to 4.2 | 51.5 | 67.5 |
-| gain | rhitap | 7 | 3.5 to 5.2 | 30.2 | 39.6 |
-| im3 | rhitap | 3 | 8.9 to 9.6 | 27.6 | 36.2 |
-| model, with its fault | rhitap | 4 | 2.3 to 2.4 | 9.4 | 12.3 |
-| sequencer | rhitap | 1 | 7.3 | 7.3 | 9.6 |
-| power | rhitap | 1 | 7.1 | 7.1 | 9.3 |
-| array_taps | array | 3 | 1.4 to 1.8 | 4.6 | 6.0 |
-| buffer, with its two faults | rhitap | 9 | 0.4 to 0.6 | 4.2 | 5.5 |
-| driver | rhitap | 6 | 0.5 to 0.7 | 3.5 | 4.6 |
-| noise | rhitap | 3 | 0.1 | 0.2 | 0.3 |
-| total | | 59 | | 239.4 | 313.7 |
+| alias | rhitap | 9 | 10.9 to 11.9 | 102.08 | 135.3 |
+| taps | rhitap | 13 | 4.3 to 4.8 | 58.87 | 78.0 |
+| gain | rhitap | 7 | 3.8 to 5.6 | 31.58 | 41.8 |
+| im3 | rhitap | 3 | 9.6 to 10.7 | 30.27 | 40.1 |
+| model, with its fault | rhitap | 4 | 2.7 to 3.0 | 11.47 | 15.2 |
+| power | rhitap | 1 | 8.3 | 8.25 | 10.9 |
+| sequencer | rhitap | 1 | 8.1 | 8.07 | 10.7 |
+| buffer, with its two faults | rhitap | 9 | 0.5 to 0.8 | 6.19 | 8.2 |
+| array_taps | array | 3 | 1.6 to 2.1 | 5.78 | 7.7 |
+| driver | rhitap | 6 | 0.7 to 1.1 | 5.17 | 6.9 |
+| noise | rhitap | 3 | 0.1 | 0.29 | 0.4 |
+| total | | 59 | | 268.02 | 355.2 |
 
-The alias, taps, gain and IM3 benches grew by 6 to 13% in CPU minutes
-against the run before the redraw. The 0.8 us alias deck at tt, run side by side on the
-tree before and after the redraw, took 2,218 and 2,222 accepted time points
-and 108.5 and 115.9 CPU s, so each point costs about 7% more. The circuit
-has 5,861 equations against 5,743, from the 29 tail and bias source
-resistors and the larger extraction of the redrawn array (design notes,
-section 4.16). The alias and taps benches take 61% of the total. The alias
-and IM3 records can't be shortened (Rhitap architecture, section 4), and the
-driver sets the time step of every whole-circuit run, so the next savings
-must come from fewer driver devices, from the taps deck, whose tolerances
-moved its figures too far (section 4.12), and from an extraction with the
-wiring lumped per net. The logic and flow benches run no ngspice, and the
-build in `make test` runs the OpenROAD flow once more for the power bench's
-routed netlist, in under 3 minutes. Each bench's time-out in
-signoff/rhitap.toml and signoff/array.toml is at least twice its longest
-wall time in that run (alias 10.9 minutes, IM3 9.7, power 7.6, sequencer
-7.5, gain 5.4, taps 4.4, model 2.9, array_taps 1.8).
+The redrawn array costs about 7% more a time point: the 0.8 us alias deck at
+tt, run side by side on the tree before and after the redraw, took 2,218
+and 2,222 accepted time points and 108.5 and 115.9 CPU s, from the 29 tail
+and bias source resistors and the larger extraction (design notes, section
+4.16). The rest of the rise lies in the machine. An earlier CI run of the
+same circuit on the same day, which differed only in the buffer bench's
+step and pairs, took 239 CPU minutes and 41 minutes, and the yardstick read 36.45,
+49.17, 45.79 and 45.28 s in four idle runs that day. The alias and taps
+benches take 60% of the total. The alias and IM3 records can't be shortened
+(Rhitap architecture, section 4), and the driver sets the time step of every
+whole-circuit run, so the next savings must come from fewer driver devices,
+from the taps deck, whose tolerances moved its figures too far (section
+4.12), and from an extraction with the wiring lumped per net. The logic and
+flow benches run no ngspice, and the build in `make test` runs the OpenROAD
+flow once more for the power bench's routed netlist, in under 3 minutes.
+Each bench's time-out in signoff/rhitap.toml and signoff/array.toml is at
+least twice its longest wall time in that run (alias 12.1 minutes, IM3
+10.9, power 8.8, sequencer 8.4, gain 5.8, taps 5.0, model 3.7, array_taps
+2.2).
