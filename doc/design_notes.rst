@@ -1355,6 +1355,16 @@ at that corner. IM3 improved by 3.1 dB, while the cell's own IM3 moved by
 separated its cause. The test-mode taps at tt moved the other way, by
 0.016% and 0.047%, and stay under 0.15% at every corner.
 
+5.10 Planted model fault after the redraw
+-----------------------------------------
+
+The planted fault that enters one G3 cell with group 2 edited the row order
+of the single-row drawing, so it no longer applied to the redrawn script,
+and the fault check would have failed without running. It now edits the
+last G3 cell of the lower row in the new row order. The model bench on a
+copy with the patch applied read 21.6 dB against the limit of 40 dB
+(``signoff sim signoff/rhitap.toml model --corner tt``), as in the CI run.
+
 6 Model, logic bench and flow
 =============================
 
