@@ -285,7 +285,7 @@ sequencer after the OpenROAD flow at its slow and fast Liberty corners.
      - ss_cold
      - schematic
      - buffer
-   * - Buffer loop phase margin, pair at 0.75 to 1.05 V (deg)
+   * - Buffer loop phase margin, pair at 0.75 to 1.05 V, ADC's 1 pF connected (deg)
      - 45 min
      - 61.1
      - tt
@@ -488,8 +488,10 @@ section 4.1, buffer bench at tt, ss_cold and ff_hot, schematic).
      - 423.7
 
 The buffer's gain at 0.5 MHz at the two ends of the window and the least
-phase margin of its loop over the three levels are given below for the
-same run.
+phase margin of its loop over the three levels, with the ADC's 1 pF on the
+output, are given below for the same run. With SAMPLE low the ADC's
+capacitor is off the output, and the loop, still stable, has a smaller
+margin.
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +500,7 @@ same run.
    * - Corner
      - Gain, pair at 0.75 V
      - Gain, pair at 1.05 V
-     - Least phase margin (deg)
+     - Least phase margin, ADC's 1 pF connected (deg)
    * - tt
      - 0.981
      - 0.980
@@ -592,7 +594,10 @@ crossing of the next read gate 2.25 ns after that rising edge, where the
 driver turns it on at the end of the wide pulse at tt (section 5.2), to the
 fall of SAMPLE (buffer bench, ``time_available_ns``). The ADC's capacitor must track again at the
 next rise, 13.9 ns after the fall, so an ADC that converts for longer than
-13.9 ns must alternate two sampling capacitors.
+13.9 ns must alternate two sampling capacitors. The settling figures hold for
+an ADC whose capacitor starts each track from its previous sample. An ADC
+that resets its capacitor between samples, to 0.9 V for instance, presents a
+larger step and does not settle in time at ss_cold.
 
 5.4 Reset and test mode
 -----------------------

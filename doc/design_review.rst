@@ -388,6 +388,13 @@ nodes and its noise. Its findings are below.
      - The array_cap bench prints the coupling of every neighbouring pair,
        1.02 to 1.54 fF at tt (0.069% of the node), and the alias rows run
        on the extraction.
+   * - W3
+     - The buffer's settling and phase margin held only for an unnamed ADC
+       load.
+     - A false description
+     - Section 5.3 of the datasheet names the ADC's starting charge, and
+       sections 4.1 and 4.4 the 1 pF load.
+     - The reading of the datasheet.
 
 2 Recorded runs
 ===============
