@@ -184,47 +184,50 @@ The repository is laid out as below.
 
 ## 5 Simulation time
 
-The run of `.ci/run` above took 46 minutes of wall time on 8 cores, alone on
-the machine, with both configurations run side by side, `make test` included
-(about 5 minutes). Its ngspice runs took 268 CPU minutes. The same run costs
-about 1.9 times more CPU on one machine than on another, so the cost is also
-given in yardsticks: the CPU seconds over the least analysis time of three
-one-thread runs of a fixed ring of 21 sky130 inverters (Kit and tool notes,
-Comparing machines), which read 45.28 s on this machine while it was idle
-after the run. The run comes to 355 yardsticks, against 298 for the run
-before the array was redrawn (227 CPU minutes with a yardstick of 45.71 s),
-and misses the aim of 200 CPU minutes and 30 minutes where the flop driver
-was measured (about 225 yardsticks), so the figure stays on signoff/pending
-(ci_cpu_minutes).
+The final run of `.ci/run`, on a clean clone of commit eb890ec, which
+differs from the run of section 1 in documents alone and printed the same
+table, took 21 minutes of wall time on 8 cores, alone on the machine, with
+both configurations run side by side, `make test` included. Its ngspice runs
+took 124.28 CPU minutes. The same run costs about 1.9 times more CPU on one
+machine than on another, so the cost is also given in yardsticks: the CPU
+seconds over the least analysis time of three one-thread runs of a fixed
+ring of 21 sky130 inverters (Kit and tool notes, Comparing machines), which
+read 25.54 s on this machine while it was idle before the run. The run comes
+to 292 yardsticks and misses the aim of 200 CPU minutes and 30 minutes where
+the flop driver was measured (about 225 yardsticks), so the figure stays on
+signoff/pending (ci_cpu_minutes).
 
 The table below gives each bench's runs in that CI run. CPU minutes are the
 analysis time that ngspice prints in each run's log, the model bench's block
-runs included. Runs of a planted fault are counted with their bench.
+runs included. Runs of a planted fault are counted with their bench. The
+rows, each rounded, sum to 124.27.
 
 | Bench | Configuration | Runs | CPU minutes a run | CPU minutes in all | Yardsticks |
 |---|---|---|---|---|---|
-| alias | rhitap | 9 | 10.9 to 11.9 | 102.08 | 135.3 |
-| taps | rhitap | 13 | 4.3 to 4.8 | 58.87 | 78.0 |
-| gain | rhitap | 7 | 3.8 to 5.6 | 31.58 | 41.8 |
-| im3 | rhitap | 3 | 9.6 to 10.7 | 30.27 | 40.1 |
-| model, with its fault | rhitap | 4 | 2.7 to 3.0 | 11.47 | 15.2 |
-| power | rhitap | 1 | 8.3 | 8.25 | 10.9 |
-| sequencer | rhitap | 1 | 8.1 | 8.07 | 10.7 |
-| buffer, with its two faults | rhitap | 9 | 0.5 to 0.8 | 6.19 | 8.2 |
-| array_taps | array | 3 | 1.6 to 2.1 | 5.78 | 7.7 |
-| driver | rhitap | 6 | 0.7 to 1.1 | 5.17 | 6.9 |
-| noise | rhitap | 3 | 0.1 | 0.29 | 0.4 |
-| total | | 59 | | 268.02 | 355.2 |
+| alias | rhitap | 9 | 5.1 to 6.4 | 51.64 | 121.3 |
+| taps | rhitap | 13 | 1.6 to 2.3 | 27.46 | 64.5 |
+| gain | rhitap | 7 | 1.6 to 2.6 | 13.73 | 32.3 |
+| im3 | rhitap | 3 | 4.4 to 4.5 | 13.23 | 31.1 |
+| model, with its fault | rhitap | 4 | 0.9 to 1.4 | 4.59 | 10.8 |
+| power | rhitap | 1 | 4.2 | 4.23 | 9.9 |
+| sequencer | rhitap | 1 | 3.5 | 3.46 | 8.1 |
+| array_taps | array | 3 | 0.7 | 2.12 | 5.0 |
+| buffer, with its two faults | rhitap | 9 | 0.2 | 2.01 | 4.7 |
+| driver | rhitap | 6 | 0.2 to 0.3 | 1.68 | 4.0 |
+| noise | rhitap | 3 | 0.0 to 0.1 | 0.12 | 0.3 |
+| total | | 59 | | 124.28 | 292.0 |
 
-The redrawn array costs about 7% more a time point: the 0.8 us alias deck at
-tt, run side by side on the tree before and after the redraw, took 2,218
-and 2,222 accepted time points and 108.5 and 115.9 CPU s, from the 29 tail
-and bias source resistors and the larger extraction (design notes, section
-4.16). The rest of the rise lies in the machine. An earlier CI run of the
-same circuit on the same day, which differed only in the buffer bench's
-step and pairs, took 239 CPU minutes and 41 minutes, and the yardstick read 36.45,
-49.17, 45.79 and 45.28 s in four idle runs that day. The alias and taps
-benches take 60% of the total. The alias and IM3 records can't be shortened
+The same circuit cost 268 CPU minutes and 46 minutes in the run of section 1
+on the previous day, 355 yardsticks on a yardstick of 45.28 s, and 298
+yardsticks before the array was redrawn (227 CPU minutes with a yardstick of
+45.71 s). The yardstick read 36.45, 49.17, 45.79 and 45.28 s in four idle
+runs on that day, so the same circuit has read 292 and 355 yardsticks on two
+days. The redrawn array costs about 7% more a time
+point: the 0.8 us alias deck at tt, run side by side on the tree before and
+after the redraw, took 2,218 and 2,222 accepted time points and 108.5 and
+115.9 CPU s, from the 29 tail and bias source resistors and the larger
+extraction (design notes, section 4.16). The alias and taps
+benches take 64% of the total in the final run. The alias and IM3 records can't be shortened
 (Rhitap architecture, section 4), and the driver sets the time step of every
 whole-circuit run, so the next savings must come from fewer driver devices,
 from the taps deck, whose tolerances moved its figures too far (section
@@ -232,6 +235,7 @@ from the taps deck, whose tolerances moved its figures too far (section
 flow benches run no ngspice, and the build in `make test` runs the OpenROAD
 flow once more for the power bench's routed netlist, in under 3 minutes.
 Each bench's time-out in signoff/rhitap.toml and signoff/array.toml is at
-least twice its longest wall time in that run (alias 12.1 minutes, IM3
-10.9, power 8.8, sequencer 8.4, gain 5.8, taps 5.0, model 3.7, array_taps
-2.2).
+least twice its longest wall time in the run of section 1 (alias 12.1
+minutes, IM3 10.9, power 8.8, sequencer 8.4, gain 5.8, taps 5.0, model 3.7,
+array_taps 2.2), which took longer than the final run (alias 6.8, IM3 4.5,
+power 4.4, sequencer 3.6, gain 2.6, taps 2.4, model 1.7, array_taps 0.8).
