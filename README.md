@@ -184,9 +184,9 @@ The repository is laid out as below.
 
 ## 5 Simulation time
 
-The final run of `.ci/run`, on a clean clone of commit eb890ec, which
-differs from the run of section 1 in documents alone and printed the same
-table, took 21 minutes of wall time on 8 cores, alone on the machine, with
+The run of `.ci/run` on a clean clone of commit eb890ec, which differs
+from the run of section 1 in documents alone and printed the same table,
+took 21 minutes of wall time on 8 cores, alone on the machine, with
 both configurations run side by side, `make test` included. Its ngspice runs
 took 124.28 CPU minutes. The same run costs about 1.9 times more CPU on one
 machine than on another, so the cost is also given in yardsticks: the CPU
@@ -217,17 +217,22 @@ rows, each rounded, sum to 124.27.
 | noise | rhitap | 3 | 0.0 to 0.1 | 0.12 | 0.3 |
 | total | | 59 | | 124.28 | 292.0 |
 
+A later run on commit 0ca4b95, which changed only this section and
+signoff/pending and printed the same table again, took 25 minutes and 149.01
+CPU minutes, 348 yardsticks on a yardstick of 25.70 s read on the idle
+machine after it.
+
 The same circuit cost 268 CPU minutes and 46 minutes in the run of section 1
 on the previous day, 355 yardsticks on a yardstick of 45.28 s, and 298
 yardsticks before the array was redrawn (227 CPU minutes with a yardstick of
 45.71 s). The yardstick read 36.45, 49.17, 45.79 and 45.28 s in four idle
-runs on that day, so the same circuit has read 292 and 355 yardsticks on two
-days. The redrawn array costs about 7% more a time
+runs on that day, so the same circuit has read 292 to 355 yardsticks in
+three runs on two days. The redrawn array costs about 7% more a time
 point: the 0.8 us alias deck at tt, run side by side on the tree before and
 after the redraw, took 2,218 and 2,222 accepted time points and 108.5 and
 115.9 CPU s, from the 29 tail and bias source resistors and the larger
 extraction (design notes, section 4.16). The alias and taps
-benches take 64% of the total in the final run. The alias and IM3 records can't be shortened
+benches take 64% of the total in the run on eb890ec. The alias and IM3 records can't be shortened
 (Rhitap architecture, section 4), and the driver sets the time step of every
 whole-circuit run, so the next savings must come from fewer driver devices,
 from the taps deck, whose tolerances moved its figures too far (section
@@ -237,5 +242,5 @@ flow once more for the power bench's routed netlist, in under 3 minutes.
 Each bench's time-out in signoff/rhitap.toml and signoff/array.toml is at
 least twice its longest wall time in the run of section 1 (alias 12.1
 minutes, IM3 10.9, power 8.8, sequencer 8.4, gain 5.8, taps 5.0, model 3.7,
-array_taps 2.2), which took longer than the final run (alias 6.8, IM3 4.5,
+array_taps 2.2), which took longer than the run on eb890ec (alias 6.8, IM3 4.5,
 power 4.4, sequencer 3.6, gain 2.6, taps 2.4, model 1.7, array_taps 0.8).
